@@ -1,4 +1,5 @@
 Front amplifier small-signal gain, flatness and input match
+.include $ROOT/cells/vg_core.spice
 .include $ROOT/cells/vg_frontamp.spice
 .param amp=0
 .include $ROOT/benches/fixture.inc

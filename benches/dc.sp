@@ -1,4 +1,5 @@
 Front amplifier operating point, output common mode and load overdrive
+.include $ROOT/cells/vg_core.spice
 .include $ROOT/cells/vg_frontamp.spice
 .param amp=0
 .include $ROOT/benches/fixture.inc
@@ -12,14 +13,13 @@ let ocm_err_mv = 1000*abs(ocm - v(vdd)/3)
 echo "ocm_err_mv = $&ocm_err_mv"
 
 * LOAD OVERDRIVE
-* VSG and Vth are both read from the device. ngspice reports both as magnitudes
-* for the pfet, so abs() keeps the sign convention out of the figure.
-let overdrive_p = abs(@m.xdut.xs2.xl1.xm.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xdut.xs2.xl1.xm.msky130_fd_pr__pfet_01v8[vth])
-let overdrive_n = abs(@m.xdut.xs2.xl2.xm.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xdut.xs2.xl2.xm.msky130_fd_pr__pfet_01v8[vth])
-let load_overdrive_v = overdrive_p
-if overdrive_n < overdrive_p
-  let load_overdrive_v = overdrive_n
-end
+* The loads' gates carry no DC current, so each load's VSG is vdd less its
+* output. Vth comes from the replica load in vg_bias, which has the loads'
+* finger width and length and sits at the same VSG, because the drawn stage's
+* devices cannot be probed. ngspice reports the pfet's Vth as a magnitude.
+let vout_high = max(v(outp), v(outn))
+let vth_load = abs(@m.xdut.xc.xb.xmrload.msky130_fd_pr__pfet_01v8[vth])
+let load_overdrive_v = v(vdd) - vout_high - vth_load
 echo "load_overdrive_v = $&load_overdrive_v"
 .endc
 .end

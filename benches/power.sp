@@ -1,4 +1,5 @@
 Front amplifier supply power, idle
+.include $ROOT/cells/vg_core.spice
 .include $ROOT/cells/vg_frontamp.spice
 .param amp=0
 .include $ROOT/benches/fixture.inc

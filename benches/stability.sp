@@ -1,25 +1,5 @@
 Front amplifier two-port stability and replica loop margin
-
-* TOP WITH THE REPLICA LOOP OPEN
-* Same blocks, nets and wire loads as vg_frontamp, with vrep and vsns brought
-* out so that the probe can sit between them. Keep it in step with the top.
-.subckt frontamp_probed inp inn outp outn ibias test_en det_sel tone det_out det_ref vrep vsns vdd vss
-xs1 inp inn x1p x1n nb1 pb1 vdd vss vg_stage1
-xs2 x1p x1n outp outn vg2 pbl vdd vss vg_stage2
-xb ibias nb1 pb1 vg2 pbl vrep vsns nbd vdd vss vg_bias
-xt inp inn outp outn tone test_en det_sel det_out det_ref nbd vdd vss vg_testmode
-cwx1p x1p vss 10f
-cwx1n x1n vss 10f
-cwinp inp vss 15f
-cwinn inn vss 15f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwnb1 nb1 vss 20f
-cwpb1 pb1 vss 20f
-cwvg2 vg2 vss 20f
-cwpbl pbl vss 30f
-cwnbd nbd vss 30f
-.ends frontamp_probed
+.include $ROOT/cells/vg_core.spice
 
 * SUPPLY, BIAS AND CONTROLS
 vsup vdd 0 {vdd}
@@ -52,7 +32,7 @@ con bon outn 1u
 vprobe vsns vrep dc 0 ac 0
 iprobe 0 vrep dc 0 ac 0
 
-xdut inp inn outp outn ibias test_en det_sel tone det_out det_ref vrep vsns vdd 0 frontamp_probed
+xdut inp inn outp outn ibias test_en det_sel tone det_out det_ref vrep vsns vdd 0 vg_core
 
 .control
 set num_threads=1

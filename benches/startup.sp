@@ -1,4 +1,5 @@
 Front amplifier start-up from a supply ramp
+.include $ROOT/cells/vg_core.spice
 .include $ROOT/cells/vg_frontamp.spice
 
 * SUPPLY, BIAS AND CONTROLS

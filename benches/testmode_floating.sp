@@ -1,4 +1,5 @@
 Test-mode gain from the detector against the AC gain, floating 100 ohm source
+.include $ROOT/cells/vg_core.spice
 .include $ROOT/cells/vg_frontamp.spice
 .param tone_ac=0
 

@@ -1,4 +1,5 @@
 Test-mode gain from the detector against the AC gain, inputs left open
+.include $ROOT/cells/vg_core.spice
 .include $ROOT/cells/vg_frontamp.spice
 
 * SOURCE

@@ -1,4 +1,5 @@
 Front amplifier with a 100 MHz tone at 300 mVppd output
+.include $ROOT/cells/vg_core.spice
 .include $ROOT/cells/vg_frontamp.spice
 .param amp=0
 .include $ROOT/benches/fixture.inc
