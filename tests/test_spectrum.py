@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vitrogain.spectrum import (COLUMNS, RecordError, harmonics, read_record, tone_figures,
-                                whole_periods)
+from vitrogain.spectrum import (COLUMNS, RecordError, harmonics, iip3_from_hd3, read_record,
+                                stage_split, tone_figures, whole_periods)
 
 CASES = Path(__file__).parent / "cases" / "spectrum"
 ROOT = Path(__file__).parent.parent
@@ -104,10 +104,92 @@ def test_command_line_prints_the_figures(tmp_path):
 
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"hd3_dbc", "gain_db", "swing_mvpp"}
+    assert set(printed) == {"hd3_dbc", "gain_db", "swing_mvpp", "iip3_est_dbm"}
     assert float(printed["hd3_dbc"]) == pytest.approx(HD3_DBC, abs=0.01)
     assert float(printed["gain_db"]) == pytest.approx(GAIN_DB, abs=0.001)
     assert float(printed["swing_mvpp"]) == pytest.approx(300, rel=1e-4)
+
+
+# IIP3 FROM HD3
+
+def cubic_record(input_peak, iip3_dbm, periods=10):
+    """A memoryless cubic y = x - (4/3) x^3 / A_ip3^2, whose input intercept is iip3_dbm into 100 ohm."""
+    ip3_peak = np.sqrt(2 * 100 * 1e-3 * 10 ** (iip3_dbm / 10))
+    count = round(periods / (TONE * STEP))
+    time = STEP * np.arange(count)
+    source = input_peak * np.sin(2 * np.pi * TONE * time + 0.4)
+    output = 5 * (source - 4 / 3 * source ** 3 / ip3_peak ** 2)
+    return {"time": time, "v(inp)": 1.3 + source / 2, "v(inn)": 1.3 - source / 2,
+            "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2}
+
+
+@pytest.mark.parametrize("input_peak", [0.005, 0.01, 0.02])
+def test_iip3_of_a_known_cubic(input_peak):
+    # The fundamental's own compression, (A/A_ip3)^2, moves the estimate by 0.03 dB at 20 mV.
+    figures = tone_figures(cubic_record(input_peak, -5.0))
+
+    assert figures["iip3_est_dbm"] == pytest.approx(-5.0, abs=0.05)
+
+
+def test_iip3_worked_case():
+    # 20.3 mV peak across 100 ohm is -26.86 dBm; -56.9 dBc then gives -3.2 dBm.
+    assert iip3_from_hd3(-56.9, 0.0203) == pytest.approx(-26.86 + 28.45 - 4.771, abs=0.01)
+
+
+def test_iip3_rises_with_lower_distortion_and_larger_input():
+    assert iip3_from_hd3(-60, 0.02) - iip3_from_hd3(-50, 0.02) == pytest.approx(5, abs=1e-9)
+    assert iip3_from_hd3(-50, 0.04) - iip3_from_hd3(-50, 0.02) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("hd3, peak", [(-50, 0.0), (-50, -0.01), (0.0, 0.02), (3.0, 0.02)])
+def test_iip3_rejects_impossible_inputs(hd3, peak):
+    with pytest.raises(RecordError):
+        iip3_from_hd3(hd3, peak)
+
+
+# DISTORTION OF EACH STAGE
+
+def cascade_record(first, second, input_hd3=1e-4, periods=10):
+    """Input with a small third harmonic, then two cubic stages whose own HD3 at their input level is given."""
+    count = round(periods / (TONE * STEP))
+    time = STEP * np.arange(count)
+    omega = 2 * np.pi * TONE * time
+    peak = 0.02
+    source = peak * (np.sin(omega) + input_hd3 * np.sin(3 * omega))
+    # y = g (x + c x^3) has HD3 = |c| A^2 / 4 at amplitude A, to first order in c.
+    middle = 4 * (source - 4 * first / peak ** 2 * source ** 3)
+    level = 4 * peak * (1 - 3 * first)        # fundamental of middle after its own compression
+    output = 1.5 * (middle - 4 * second / level ** 2 * middle ** 3)
+    return {"time": time,
+            "v(inp)": 1.3 + source / 2, "v(inn)": 1.3 - source / 2,
+            "x1p": 0.9 + middle / 2, "x1n": 0.9 - middle / 2,
+            "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2}
+
+
+@pytest.mark.parametrize("first, second", [(10 ** (-60 / 20), 10 ** (-48 / 20)),
+                                           (10 ** (-48 / 20), 10 ** (-60 / 20))])
+def test_stage_split_names_the_stage_that_distorts(first, second):
+    figures = stage_split(cascade_record(first, second))
+
+    assert figures["in_hd3_dbc"] == pytest.approx(-80, abs=0.05)
+    assert figures["stage1_gain_db"] == pytest.approx(20 * np.log10(4 * (1 - 3 * first)), abs=0.01)
+    assert figures["stage2_gain_db"] == pytest.approx(20 * np.log10(1.5 * (1 - 3 * second)), abs=0.01)
+    assert figures["stage1_hd3_dbc"] == pytest.approx(20 * np.log10(first), abs=0.15)
+    assert figures["stage2_hd3_dbc"] == pytest.approx(20 * np.log10(second), abs=0.15)
+
+
+def test_stage_split_adds_in_phase_terms():
+    first = second = 10 ** (-60 / 20)
+    figures = stage_split(cascade_record(first, second, input_hd3=1e-6))
+
+    assert figures["out_hd3_dbc"] == pytest.approx(-60 + 20 * np.log10(2), abs=0.1)
+
+
+def test_stage_split_needs_the_middle_node():
+    record = cascade_record(1e-3, 1e-3)
+    record["x1n"] = record["x1p"]
+    with pytest.raises(RecordError, match="no fundamental at x1"):
+        stage_split(record)
 
 
 # RECORD LENGTH AND SAMPLING
