@@ -1,17 +1,29 @@
 .subckt vg_bias ibias nb1 pb1 vg2 pbl vrep vsns nbd vdd vss
 
-* INPUT DIODE AND NB1
-* nb1 is the ibias diode seen through 10 kohm, which with the stage-1 tail
-* gates (about 3 pF) filters noise arriving on the pin.
-XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA, density of the nb1 unit (10 uA/um)
-XRnb1 ibias nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+* INPUT DIODE
+XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA
 
-* PMOS REFERENCE
-XMpsink pb1 ibias vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA, copy of the input diode
-XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, the pb1 unit itself
+* GAIN-TRACKING REFERENCE
+* Eight input-diode units over Rw run at about dVGS/Rw, so pb1 and nb1 rise
+* with temperature and fall with the poly corner. That holds gm R in both
+* stages, whose gains would otherwise spread with the gm of a fixed current.
+XMw pb1 ibias wsrc vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=6.525 pd=41.16 ps=46.3 $ 50 uA at tt
+XRw wsrc vss vss sky130_fd_pr__res_high_po w=1 l=6.5
+XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
+XMnsrc nbref pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMnref nbref nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit (10 uA/um)
+
+* NB1 FILTER
+* 10 kohm and the stage-1 tail gates (about 3 pF) filter the reference's noise.
+XRnb1 nbref nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* FIXED PMOS REFERENCE
+* The detector keeps a plain copy of ibias, so that its square-law bias does not move with the gain-tracking current.
+XMpsink pbu ibias vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA, copy of the input diode
+XMpuref pbu pbu vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DETECTOR REFERENCE
-XMdsrc nbd pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, the nbd unit current
+XMdsrc nbd pbu vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, the nbd unit current
 XMdref nbd nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the nbd unit itself
 
 * VG2 GENERATOR
@@ -22,25 +34,25 @@ XMdref nbd nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8
 XMgsrc vg2 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=67.5 L=0.5 nf=5 ad=11.745 as=11.745 pd=82.74 ps=82.74 $ 312.5 uA for 1/8 of a stage-2 half, 8% over the pb1 ratio for its 0.75 V of VSD
 XRgshift vg2 gendrain sky130_fd_pr__res_generic_po w=1 l=27.6
 XMgrep gendrain vg2 gensrc vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one finger of the stage-2 NMOS
-XRgen1 gensrc gentap1 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRgen2 gentap1 gentap2 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRgen3 gentap2 gentap3 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRgen4 gentap3 gentap4 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRgen5 gentap4 gentap5 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRgen6 gentap5 gentap6 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRgen7 gentap6 gentap7 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=8 l=13.3
+XRgen1 gensrc gentap1 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRgen2 gentap1 gentap2 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRgen3 gentap2 gentap3 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRgen4 gentap3 gentap4 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRgen5 gentap4 gentap5 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRgen6 gentap5 gentap6 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRgen7 gentap6 gentap7 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=8 l=8.3
 
 * REPLICA HALF
 * Half of a stage-2 half, with the stage's finger width in every device. A
 * 2.5 um load falls in another model bin, and a quarter-size replica let the
 * output common mode spread 15 mV (1 sigma) over mismatch.
 XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=8 l=13.3
-XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=8 l=13.3
-XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRrg vrep repgate vss sky130_fd_pr__res_high_po w=1 l=1.6 $ twice the stage's Rg
-XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=8 l=8.3
+XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=8 l=8.3
+XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.5 l=1.6 $ twice the stage's Rg
+XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed
 XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=4 l=5.5
 XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=4 l=5.5

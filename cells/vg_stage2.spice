@@ -9,12 +9,12 @@ xrg2 vg2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=59
 * PAIR
 xm3 outn g2p sp vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 2.5 mA at gm/ID 10, the fT gm/ID peak
 xm4 outp g2n sn vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-xrs sp sn sky130_fd_pr__res_generic_po w=4 l=16 $ RS 190 ohm, with RT about 45 ohm of degeneration a side
+xrs sp sn sky130_fd_pr__res_generic_po w=4 l=34 $ RS 190 ohm, with RT about 45 ohm of degeneration a side
 
 * SOURCE RESISTORS
 * A sink at 0.2 V of VDS runs at gm/ID 12 and was the largest noise source after the input pair, so each source returns through RT instead.
-xrt1 sp vss sky130_fd_pr__res_generic_po w=8 l=13.3 $ RT 80 ohm, 0.2 V at 2.5 mA
-xrt2 sn vss sky130_fd_pr__res_generic_po w=8 l=13.3
+xrt1 sp vss sky130_fd_pr__res_generic_po w=8 l=8.3 $ RT 80 ohm, 0.2 V at 2.5 mA
+xrt2 sn vss sky130_fd_pr__res_generic_po w=8 l=8.3
 
 * LOADS AND BLEEDS
 xl1 outp vdd vss vg_ail
