@@ -54,8 +54,8 @@ XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=
 XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.5 l=1.6 $ twice the stage's Rg
 XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed
-XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=4 l=5.5
-XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=4 l=5.5
+XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=4 l=8.3
+XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=4 l=8.3
 
 * SENSE AND REFERENCE DIVIDERS
 * Both strings are three equal units. The reference string gives VOCM = VDD/3
