@@ -1,14 +1,14 @@
 .subckt vg_bias ibias nb1 pb1 vg2 pbl vrep vsns nbd vdd vss
 
 * INPUT DIODE
-XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA
+XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, well above threshold so that dVGS grows with temperature
 
 * GAIN-TRACKING REFERENCE
-* Eight input-diode units over Rw run at about dVGS/Rw, so pb1 and nb1 rise
+* Forty input-diode units over Rw run at about dVGS/Rw, so pb1 and nb1 rise
 * with temperature and fall with the poly corner. That holds gm R in both
 * stages, whose gains would otherwise spread with the gm of a fixed current.
-XMw pb1 ibias wsrc vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=6.525 pd=41.16 ps=46.3 $ 50 uA at tt
-XRw wsrc vss vss sky130_fd_pr__res_high_po w=1 l=6.5
+XMw pb1 ibias wsrc vss sky130_fd_pr__nfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 50 uA at tt
+XRw wsrc vss vss sky130_fd_pr__res_high_po w=1 l=20
 XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
 XMnsrc nbref pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMnref nbref nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit (10 uA/um)
@@ -19,7 +19,7 @@ XRnb1 nbref nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * FIXED PMOS REFERENCE
 * The detector keeps a plain copy of ibias, so that its square-law bias does not move with the gain-tracking current.
-XMpsink pbu ibias vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA, copy of the input diode
+XMpsink pbu ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, copy of the input diode
 XMpuref pbu pbu vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DETECTOR REFERENCE
@@ -71,7 +71,7 @@ XRsns3 vsns vss vss sky130_fd_pr__res_high_po w=1 l=300
 * OTA
 * Current-mirror OTA, so pbl swings from near vss to near vdd. The bleed gate
 * spans 0.35 V (ss, -40 C) to 0.74 V (ff, -40 C).
-XMotail otatail ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, copy of the input diode
+XMotail otatail ibias vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 20 uA, copy of the input diode
 XMoref otaref refmid otatail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMosns otasns snsmid otatail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMoldref otaref otaref vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and long for low VSG and low offset
