@@ -82,7 +82,7 @@ XMomir otamir otamir vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.1
 XMosink pbl otamir vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, unity copy
 
 * COMPENSATION
-XCc pbl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF beside the 3 pF of bleed gates
+XCc pbl vdd sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.6 pF beside the bleed gates
 
 * WIRE LOADS (ESTIMATES)
 Cwpbl pbl vss 10f
