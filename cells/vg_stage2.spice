@@ -13,17 +13,17 @@ xrs sp sn sky130_fd_pr__res_generic_po w=4 l=34 $ RS 190 ohm, with RT about 45 o
 
 * SOURCE RESISTORS
 * A sink at 0.2 V of VDS runs at gm/ID 12 and was the largest noise source after the input pair, so each source returns through RT instead.
-xrt1 sp vss sky130_fd_pr__res_generic_po w=8 l=8.3 $ RT 80 ohm, 0.2 V at 2.5 mA
-xrt2 sn vss sky130_fd_pr__res_generic_po w=8 l=8.3
+xrt1 sp vss sky130_fd_pr__res_generic_po w=16 l=16.6 $ RT 80 ohm, 0.2 V at 2.5 mA
+xrt2 sn vss sky130_fd_pr__res_generic_po w=16 l=16.6
 
 * LOADS AND BLEEDS
 xl1 outp vdd vss vg_ail
 xl2 outn vdd vss vg_ail
-xrd outp outn sky130_fd_pr__res_generic_po w=2 l=25 $ 1.2 kohm across the outputs sets 17 dB and dilutes the diodes' curvature
+xrd outp outn sky130_fd_pr__res_generic_po w=2 l=37.5 $ 1.2 kohm across the outputs sets 17 dB and dilutes the diodes' curvature
 xmb1 outp pbl bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4 $ carries what the load does not, 1.5 mA at tt; L 0.25 for its threshold at ss and cold
 xmb2 outn pbl bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4
-xrb1 vdd bsp sky130_fd_pr__res_generic_po w=4 l=8.3 $ RB 66 ohm lowers the bleed's noise current, headroom is ample
-xrb2 vdd bsn sky130_fd_pr__res_generic_po w=4 l=8.3
+xrb1 vdd bsp sky130_fd_pr__res_generic_po w=8 l=16.6 $ RB 66 ohm lowers the bleed's noise current, headroom is ample
+xrb2 vdd bsn sky130_fd_pr__res_generic_po w=8 l=16.6
 
 * WIRE LOAD ESTIMATES
 cw1 g2p vss 10f
