@@ -61,25 +61,25 @@ XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=16.6
 * Both strings are three equal units. The reference string gives VOCM = VDD/3
 * at its lower tap. The sense string ends in its own lower unit, so at lock the
 * current it draws from vrep is zero and the replica carries no extra load.
-XRref1 vdd refmid vss sky130_fd_pr__res_high_po w=1 l=300
-XRref2 refmid vocm vss sky130_fd_pr__res_high_po w=1 l=300
-XRref3 vocm vss vss sky130_fd_pr__res_high_po w=1 l=300
-XRsns1 vdd snsmid vss sky130_fd_pr__res_high_po w=1 l=300
-XRsns2 snsmid vsns vss sky130_fd_pr__res_high_po w=1 l=300
-XRsns3 vsns vss vss sky130_fd_pr__res_high_po w=1 l=300
+XRref1 vdd refmid vss sky130_fd_pr__res_high_po w=2 l=300
+XRref2 refmid vocm vss sky130_fd_pr__res_high_po w=2 l=300
+XRref3 vocm vss vss sky130_fd_pr__res_high_po w=2 l=300
+XRsns1 vdd snsmid vss sky130_fd_pr__res_high_po w=2 l=300
+XRsns2 snsmid vsns vss sky130_fd_pr__res_high_po w=2 l=300
+XRsns3 vsns vss vss sky130_fd_pr__res_high_po w=2 l=300
 
 * OTA
 * Current-mirror OTA, so pbl swings from near vss to near vdd. The bleed gate
 * spans 0.35 V (ss, -40 C) to 0.74 V (ff, -40 C).
 XMotail otatail ibias vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 20 uA, copy of the input diode
-XMoref otaref refmid otatail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMosns otasns snsmid otatail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMoref otaref refmid otatail vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMosns otasns snsmid otatail vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMoldref otaref otaref vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and long for low VSG and low offset
 XMoldsns otasns otasns vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMocpref otamir otaref vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uA, unity copy
 XMocpsns pbl otasns vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uA, unity copy
-XMomir otamir otamir vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 2 for the output conductance
-XMosink pbl otamir vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, unity copy
+XMomir otamir otamir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ L = 2 for the output conductance
+XMosink pbl otamir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, unity copy
 
 * COMPENSATION
 XCc pbl vdd sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.6 pF beside the bleed gates
