@@ -1,6 +1,6 @@
 .subckt vg_core inp inn outp outn ibias test_en det_sel tone det_out det_ref vrep vsns vdd vss
 xs1 inp inn x1p x1n nb1 pb1 vdd vss vg_stage1
-xs2 x1p x1n outp outn vg2 pbl vdd vss vg_stage2
+xs2 x1p x1n outp outn vg2 pbl vrep vdd vss vg_stage2
 xb ibias nb1 pb1 vg2 pbl vrep vsns nbd vdd vss vg_bias
 xt inp inn outp outn tone test_en det_sel det_out det_ref nbd vdd vss vg_testmode
 
