@@ -19,8 +19,8 @@ xrt2 sn vss sky130_fd_pr__res_generic_po w=16 l=16.6
 * LOADS AND BLEEDS
 xl1 outp vdd vss vg_ail
 xl2 outn vdd vss vg_ail
-xrdp outp vrep sky130_fd_pr__res_generic_po w=2 l=18.75
-xrdn vrep outn sky130_fd_pr__res_generic_po w=2 l=18.75 $ 1.2 kohm across the outputs sets 17 dB and dilutes the diodes' curvature
+xrdp outp vrep sky130_fd_pr__res_generic_po w=2 l=14.6
+xrdn vrep outn sky130_fd_pr__res_generic_po w=2 l=14.6 $ 1.2 kohm across the outputs sets 17 dB and dilutes the diodes' curvature
 xmb1 outp pbl bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4 $ carries what the load does not, 1.5 mA at tt; L 0.25 for its threshold at ss and cold
 xmb2 outn pbl bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4
 xrb1 vdd bsp sky130_fd_pr__res_generic_po w=8 l=16.6 $ RB 66 ohm lowers the bleed's noise current, headroom is ample
