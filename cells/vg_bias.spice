@@ -50,9 +50,9 @@ XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=16 l=16.6
 XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
 XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=16 l=16.6
 XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=16 l=16.6
-XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRrg vrep repgate vss sky130_fd_pr__res_high_po w=1 l=1.6 $ twice the stage's Rg
-XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.8 l=1.6 $ twice the stage's Rg
+XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed
 XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=8 l=16.6
 XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=16.6
