@@ -5,8 +5,8 @@ XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 
 * GAIN-TRACKING REFERENCE
 * Forty input-diode units over Rw run at about dVGS/Rw, so pb1 and nb1 rise
-* with temperature and fall with the poly corner. That holds gm R in both
-* stages, whose gains would otherwise spread with the gm of a fixed current.
+* with temperature and fall with the poly corner. That holds gm R in the first
+* stage, whose gain would otherwise spread with the gm of a fixed current.
 XMw pb1 ibias wsrc vss sky130_fd_pr__nfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 50 uA at tt
 XRw wsrc vss vss sky130_fd_pr__res_high_po w=1 l=20
 XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
@@ -45,8 +45,8 @@ XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=16 l=16.6
 
 * REPLICA HALF
 * Half of a stage-2 half, with the stage's finger width in every device. A
-* 2.5 um load falls in another model bin, and a quarter-size replica let the
-* output common mode spread 15 mV (1 sigma) over mismatch.
+* 2.5 um load falls in another model bin. The stage's RD returns its midpoint
+* here, so the stage's own current errors are corrected by the loop too.
 XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
 XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=16 l=16.6
 XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=16 l=16.6
@@ -70,7 +70,7 @@ XRsns3 vsns vss vss sky130_fd_pr__res_high_po w=2 l=300
 
 * OTA
 * Current-mirror OTA, so pbl swings from near vss to near vdd. The bleed gate
-* spans 0.35 V (ss, -40 C) to 0.74 V (ff, -40 C).
+* spans 0.3 V (ss, -40 C) to 0.65 V (ff).
 XMotail otatail ibias vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 20 uA, copy of the input diode
 XMoref otaref refmid otatail vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMosns otasns snsmid otatail vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -82,7 +82,7 @@ XMomir otamir otamir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.3
 XMosink pbl otamir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, unity copy
 
 * COMPENSATION
-XCc pbl vdd sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.6 pF beside the bleed gates
+XCc pbl vdd sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.6 pF beside the bleed gates, for the replica's higher loop gain
 
 * WIRE LOADS (ESTIMATES)
 Cwpbl pbl vss 10f

@@ -1,20 +1,20 @@
 .subckt vg_stage1 inp inn x1p x1n nb1 pb1 vdd vss
 
 * PAIR
-xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=30 ad=73.95 as=78.88 pd=517.4 ps=551.9 $ 5 mA at gm/ID 11, near the fT gm/ID peak; L 0.25 for gm/gds 35
+xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=30 ad=73.95 as=78.88 pd=517.4 ps=551.9 $ 5 mA at gm/ID 13.5, wider than the fT gm/ID peak for the noise figure; L 0.25 for gm/gds 35
 xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=30 ad=73.95 as=78.88 pd=517.4 ps=551.9
 
 * TAIL
 xmt tail nb1 vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ 100 units of the nb1 reference, 10 mA for the noise figure
 
 * LOADS AND BLEEDS
-xrl1 vdd x1n sky130_fd_pr__res_generic_po w=6 l=15.5 $ RL 225 ohm, 0.45 V drop keeps the tail out of triode at ss and cold
+xrl1 vdd x1n sky130_fd_pr__res_generic_po w=6 l=15.5 $ RL 125 ohm, its 0.45 V drop keeps the tail out of triode at ss and cold
 xrl2 vdd x1p sky130_fd_pr__res_generic_po w=6 l=15.5
-xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4 $ 3 mA bleed, 60% of the branch; 10% over the pb1 ratio for its 0.45 V of VSD
+xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4 $ 1.4 mA bleed; 10% over the pb1 ratio for its 0.45 V of VSD
 xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
 
 * FEEDBACK
-xrf1 x1n inp sky130_fd_pr__res_generic_po w=4 l=25 $ Rf 360 ohm for 50 ohm per side with gm1 Reff near 10
+xrf1 x1n inp sky130_fd_pr__res_generic_po w=4 l=25 $ Rf 300 ohm for 50 ohm per side with gm1 Reff near 7
 xrf2 x1p inn sky130_fd_pr__res_generic_po w=4 l=25
 
 * WIRE LOAD ESTIMATES

@@ -7,23 +7,25 @@ xrg1 vg2 g2p vss sky130_fd_pr__res_high_po w=0.35 l=59 $ RG 60 kohm
 xrg2 vg2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=59
 
 * PAIR
-xm3 outn g2p sp vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=8 ad=23.2 as=29 pd=163.5 ps=204.4 $ 2.5 mA at gm/ID 10, the fT gm/ID peak
+xm3 outn g2p sp vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=8 ad=23.2 as=29 pd=163.5 ps=204.4 $ 2.6 mA at gm/ID 10.3, the fT gm/ID peak; L 0.25 so that its ro no longer sets the gain
 xm4 outp g2n sn vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=8 ad=23.2 as=29 pd=163.5 ps=204.4
-xrs sp sn sky130_fd_pr__res_generic_po w=4 l=34 $ RS 190 ohm, with RT about 45 ohm of degeneration a side
+xrs sp sn sky130_fd_pr__res_generic_po w=4 l=34 $ RS 400 ohm, with RT 40 ohm of degeneration a side
 
 * SOURCE RESISTORS
 * A sink at 0.2 V of VDS runs at gm/ID 12 and was the largest noise source after the input pair, so each source returns through RT instead.
-xrt1 sp vss sky130_fd_pr__res_generic_po w=16 l=16.6 $ RT 80 ohm, 0.2 V at 2.5 mA
+xrt1 sp vss sky130_fd_pr__res_generic_po w=16 l=16.6 $ RT 50 ohm, 0.13 V at 2.6 mA leaves the pair 0.3 V of VDS at the peak at ss and 85 C
 xrt2 sn vss sky130_fd_pr__res_generic_po w=16 l=16.6
 
 * LOADS AND BLEEDS
 xl1 outp vdd vss vg_ail
 xl2 outn vdd vss vg_ail
-xrdp outp vrep sky130_fd_pr__res_generic_po w=2 l=14.6
-xrdn vrep outn sky130_fd_pr__res_generic_po w=2 l=14.6 $ 1.2 kohm across the outputs sets 17 dB and dilutes the diodes' curvature
-xmb1 outp pbl bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4 $ carries what the load does not, 1.5 mA at tt; L 0.25 for its threshold at ss and cold
+* RD is 700 ohm across the outputs, and its midpoint returns to vrep. The stage's
+* own common-mode error then flows into the replica loop, which corrects it.
+xrdp outp vrep sky130_fd_pr__res_generic_po w=2 l=14.6 $ with the load and the loads' gm sets the stage gain near 2 dB
+xrdn vrep outn sky130_fd_pr__res_generic_po w=2 l=14.6
+xmb1 outp pbl bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4 $ carries what the load does not, 1.8 mA at tt; L 0.25 for its threshold at ss and cold
 xmb2 outn pbl bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4
-xrb1 vdd bsp sky130_fd_pr__res_generic_po w=8 l=16.6 $ RB 66 ohm lowers the bleed's noise current, headroom is ample
+xrb1 vdd bsp sky130_fd_pr__res_generic_po w=8 l=16.6 $ RB 100 ohm lowers the bleed's noise current; wide for matching to the replica
 xrb2 vdd bsn sky130_fd_pr__res_generic_po w=8 l=16.6
 
 * WIRE LOAD ESTIMATES
