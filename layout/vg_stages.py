@@ -1,0 +1,491 @@
+#!/usr/bin/env python3
+import math
+import pathlib
+
+import gdstk
+
+# DEVICE SIZES
+# Copied from cells/vg_stage1.spice, cells/vg_stage2.spice and cells/vg_ail.spice.
+# A MOS is w, l and nf as in the netlist. A resistor is w and l as in the netlist,
+# drawn as "parallel" segments of w/parallel or "series" segments of l/series.
+STAGE1 = {
+    "pair": {"w": 340, "l": 0.25, "nf": 20},
+    "tail": {"w": 1000, "l": 0.5, "nf": 50},
+    "bleed": {"w": 660, "l": 0.5, "nf": 30},
+    "rl": {"w": 6, "l": 28, "parallel": 2},
+    "rf": {"w": 4, "l": 30, "parallel": 2},
+}
+STAGE2 = {
+    "cc": {"w": 38.6, "l": 38.6},
+    "rg": {"w": 0.35, "l": 59, "series": 2},
+    "pair": {"w": 96, "l": 0.15, "nf": 8},
+    "rs": {"w": 4, "l": 16, "series": 1},
+    "rt": {"w": 8, "l": 13.3, "parallel": 2},
+    "rd": {"w": 2, "l": 50, "series": 2},
+    "bleed": {"w": 600, "l": 0.25, "nf": 20},
+    "rb": {"w": 4, "l": 5.5, "series": 1},
+    "load": {"w": 20, "l": 0.15, "nf": 4},
+    "load_rg": {"w": 2, "l": 1.6},
+    "load_ca": {"w": 10, "l": 10},
+}
+
+# KIT LAYERS
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
+LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
+M2, VIA2, M3, VIA3, M4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+CAPM, NSDM, PSDM, NPC, RPM = (89, 44), (93, 44), (94, 20), (95, 20), (86, 20)
+BOUNDARY = (235, 4)
+METALS = {"li": LI, "m1": M1, "m2": M2, "m3": M3, "m4": M4}
+CUTS = {  # cut layer, size, space, enclosure by both metals
+    ("li", "m1"): (MCON, 0.17, 0.19, 0.06),
+    ("m1", "m2"): (VIA1, 0.15, 0.17, 0.085),
+    ("m2", "m3"): (VIA2, 0.2, 0.2, 0.085),
+    ("m3", "m4"): (VIA3, 0.2, 0.2, 0.09),
+}
+ORDER = ["li", "m1", "m2", "m3", "m4"]
+
+# FRONT-END RULES USED BELOW
+CONTACT = 0.17
+GATE_GAP = 0.06      # diffusion contact to gate
+DIFF_END = 0.06      # diffusion beyond its last contact
+BAR_GAP = 0.16       # diffusion to gate bar, for 0.235 um from a gate contact to p+ diffusion
+BAR = 0.33           # gate bar height
+IMPLANT = 0.125
+STRAP = 0.26         # metal1 over a diffusion contact column
+RES_GAP = 0.5        # poly resistor to poly resistor
+RES_HEAD = 0.45      # res_generic_po beyond its body
+HIGH_HEAD = 2.08     # res_high_po beyond its body, for the 2 um contact slot
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, enclosure, enclosure_y=None):
+        """Fill a rectangle with a centred array of square cuts."""
+        pitch = size + space
+        enclosure_y = enclosure if enclosure_y is None else enclosure_y
+        columns = max(1, int((x1 - x0 - 2 * enclosure - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - 2 * enclosure_y - size) / pitch + 1e-6) + 1)
+        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metal pads on every level from low to high, with the cuts between them."""
+        levels = ORDER[ORDER.index(low):ORDER.index(high) + 1]
+        for level in levels:
+            self.box(METALS[level], x0, y0, x1, y1)
+        for lower, upper in zip(levels, levels[1:]):
+            layer, size, space, enclosure = CUTS[(lower, upper)]
+            self.cuts(layer, x0, y0, x1, y1, size, space, enclosure)
+
+    def label(self, level, text, x0, y0, x1, y1):
+        layer = METALS[level]
+        self.box((layer[0], 16), x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=5))
+
+    def bounds(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x0, y0, x1, y1
+
+
+class Wiring:
+    """Metal1 columns and metal2 rows of named nets, and metal3 trunks; cuts go where like nets cross."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.columns, self.rows, self.trunks = [], [], []
+
+    def column(self, net, x, y0, y1, width=STRAP, draw=True):
+        if draw:
+            self.drawing.box(M1, x - width / 2, y0, x + width / 2, y1)
+        self.columns.append((net, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1)))
+
+    def row(self, net, x0, x1, y, width):
+        self.drawing.box(M2, x0, y - width / 2, x1, y + width / 2)
+        self.rows.append((net, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2))
+
+    def trunk(self, net, x, y0, y1, width):
+        self.drawing.box(M3, x - width / 2, y0, x + width / 2, y1)
+        self.trunks.append((net, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1)))
+
+    def finish(self):
+        # A narrow metal1 strap takes its via with the 0.055 um side enclosure, the far sides with 0.085 um.
+        for lower, upper, cut, narrow in ((self.columns, self.rows, ("m1", "m2"), 0.055),
+                                          (self.rows, self.trunks, ("m2", "m3"), 0.065)):
+            layer, size, space, enclosure = CUTS[cut]
+            for net, ax0, ay0, ax1, ay1 in lower:
+                for other, bx0, by0, bx1, by1 in upper:
+                    x0, y0, x1, y1 = max(ax0, bx0), max(ay0, by0), min(ax1, bx1), min(ay1, by1)
+                    if net != other or y1 - y0 < size + 2 * enclosure - 1e-6:
+                        continue
+                    side = enclosure if x1 - x0 >= size + 2 * enclosure - 1e-6 else narrow
+                    if x1 - x0 >= size + 2 * side - 1e-6:
+                        self.drawing.cuts(layer, x0, y0, x1, y1, size, space, side, enclosure)
+
+
+# MOS FINGER ROW
+def mos(d, wiring, x0, y0, kind, l, w, gates, strips, sides):
+    """One diffusion with vertical fingers. gates[i] is a net, or None for a dummy tied to
+    its outer strip; sides[i] says where that finger's gate bar lies ("top" or "bottom")."""
+    count = len(gates)
+    pitch = l + CONTACT + 2 * GATE_GAP
+    strip_x = [x0 + DIFF_END + CONTACT / 2 + k * pitch for k in range(count + 1)]
+    x1 = strip_x[-1] + CONTACT / 2 + DIFF_END
+    y1 = y0 + w
+    d.box(DIFF, x0, y0, x1, y1)
+    d.box(NSDM if kind == "n" else PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    bar = {"top": (y1 + BAR_GAP, y1 + BAR_GAP + BAR), "bottom": (y0 - BAR_GAP - BAR, y0 - BAR_GAP)}
+    contact_row = {side: (b0 + 0.08, b1 - 0.08) for side, (b0, b1) in bar.items()}
+
+    # diffusion contacts
+    for net, x in zip(strips, strip_x):
+        d.cuts(LICON, x - CONTACT / 2, y0 + 0.12, x + CONTACT / 2, y1 - 0.12, CONTACT, 0.17, 0.0)
+        d.box(LI, x - CONTACT / 2, y0 + 0.04, x + CONTACT / 2, y1 - 0.04)
+        d.cuts(MCON, x - CONTACT / 2, y0 + 0.1, x + CONTACT / 2, y1 - 0.1, CONTACT, 0.19, 0.0)
+        wiring.column(net, x, y0 + 0.04, y1 - 0.04)
+
+    # fingers and gate bars
+    finger_x = [x + CONTACT / 2 + GATE_GAP for x in strip_x[:-1]]
+    buses = {}
+    index = 0
+    while index < count:
+        if gates[index] is None:
+            left = index == 0
+            fx = finger_x[index]
+            outer = strip_x[0] if left else strip_x[-1]
+            c0, c1 = contact_row["top"]
+            d.box(POLY, fx, y0 - 0.13, fx + l, bar["top"][1])
+            pad0, pad1 = (outer - CONTACT / 2 - 0.05, fx + l) if left else (fx, outer + CONTACT / 2 + 0.05)
+            d.box(POLY, pad0, bar["top"][0], pad1, bar["top"][1])
+            d.box(LICON, outer - CONTACT / 2, c0, outer + CONTACT / 2, c1)
+            d.box(LI, outer - CONTACT / 2, y1 - 0.04, outer + CONTACT / 2, c1 + 0.08)
+            index += 1
+            continue
+        end = index
+        while end + 1 < count and gates[end + 1] == gates[index] and sides[end + 1] == sides[index]:
+            end += 1
+        side = sides[index]
+        b0, b1 = bar[side]
+        for k in range(index, end + 1):
+            fx = finger_x[k]
+            if side == "top":
+                d.box(POLY, fx, y0 - 0.13, fx + l, b1)
+            else:
+                d.box(POLY, fx, b0, fx + l, y1 + 0.13)
+        bx0, bx1 = finger_x[index], finger_x[end] + l
+        if bx1 - bx0 < CONTACT + 0.1:
+            middle = (bx0 + bx1) / 2
+            bx0, bx1 = middle - CONTACT / 2 - 0.05, middle + CONTACT / 2 + 0.05
+        d.box(POLY, bx0, b0, bx1, b1)
+        c0, c1 = contact_row[side]
+        count_x = int((bx1 - bx0 - 0.1 - CONTACT) / 0.34 + 1e-6) + 1
+        start = snap((bx0 + bx1 - (count_x - 1) * 0.34 - CONTACT) / 2)
+        for k in range(count_x):
+            d.box(LICON, start + k * 0.34, c0, start + k * 0.34 + CONTACT, c1)
+        lx0, lx1 = start - 0.085, start + (count_x - 1) * 0.34 + CONTACT + 0.085
+        d.box(LI, lx0, c0, lx1, c1)
+        d.cuts(MCON, lx0, c0, lx1, c1, CONTACT, 0.19, 0.0)
+        net, extent = gates[index], buses.get(side)
+        if extent and extent[0] != net:
+            raise ValueError(f"two gate nets on the {side} side of one row")
+        buses[side] = (net, min(lx0, extent[1]) if extent else lx0, max(lx1, extent[2]) if extent else lx1)
+        index = end + 1
+
+    # contact implant over every gate bar row, one piece across the row
+    for side in ("top", "bottom"):
+        if side in buses or (side == "top" and None in gates):
+            c0, c1 = contact_row[side]
+            d.box(NPC, x0, c0 - 0.1, x1, c1 + 0.1)
+    gate_y = {side: (contact_row[side][0] - 0.06, contact_row[side][1] + 0.06) for side in bar}
+    return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "strips": strip_x, "buses": buses, "gate_y": gate_y}
+
+
+def gate_bus(d, row, side, x0, x1):
+    """Metal1 along a row's gate bar contacts; returns its y range."""
+    g0, g1 = row["gate_y"][side]
+    d.box(M1, x0, g0, x1, g1)
+    return g0, g1
+
+
+def pair_pattern(units, first):
+    """Units of two fingers about a drain, in A B B A order from 'first'."""
+    other = {"a": "b", "b": "a"}
+    return [first if k % 4 in (0, 3) else other[first] for k in range(units)]
+
+
+# POLY RESISTORS
+def res_generic(d, wiring, x0, y0, w, l, bottom, top):
+    """A straight res_generic_po segment, body from y0 to y0 + l; bottom and top are the nets at its heads."""
+    d.box(POLY, x0, y0 - RES_HEAD, x0 + w, y0 + l + RES_HEAD)
+    d.box(POLYRES, x0, y0, x0 + w, y0 + l)
+    heads = []
+    for net, c0 in ((bottom, y0 - RES_HEAD + 0.08), (top, y0 + l + RES_HEAD - 0.08 - CONTACT)):
+        d.cuts(LICON, x0, c0, x0 + w, c0 + CONTACT, CONTACT, 0.17, 0.1)
+        d.box(NPC, x0 - 0.1, c0 - 0.1, x0 + w + 0.1, c0 + CONTACT + 0.1)
+        d.box(LI, x0, c0 - 0.08, x0 + w, c0 + CONTACT + 0.08)
+        d.box(M1, x0 + 0.04, c0 - 0.08, x0 + w - 0.04, c0 + CONTACT + 0.08)
+        d.cuts(MCON, x0, c0 - 0.08, x0 + w, c0 + CONTACT + 0.08, CONTACT, 0.19, 0.1, 0.08)
+        heads.append((net, c0 - 0.08, c0 + CONTACT + 0.08))
+    return heads
+
+
+def res_dummy(d, x0, y0, w, l):
+    d.box(POLY, x0, y0 - RES_HEAD, x0 + w, y0 + l + RES_HEAD)
+
+
+def res_high(d, x0, y0, w, l):
+    """A straight res_high_po segment, body from y0 to y0 + l, with the kit's 2 um contact slots."""
+    d.box(POLY, x0, y0 - HIGH_HEAD, x0 + w, y0 + l + HIGH_HEAD)
+    d.box(POLYRES, x0, y0, x0 + w, y0 + l)
+    d.box(PSDM, x0 - 0.11, y0 - HIGH_HEAD - 0.11, x0 + w + 0.11, y0 + l + HIGH_HEAD + 0.11)
+    d.box(NPC, x0 - 0.095, y0 - HIGH_HEAD - 0.095, x0 + w + 0.095, y0 + l + HIGH_HEAD + 0.095)
+    slots = max(1, int((w - 0.16 - 0.19) / 0.71 + 1e-6) + 1)
+    start = x0 + (w - (slots - 1) * 0.71 - 0.19) / 2
+    heads = []
+    for s0, s1 in ((y0 - 2.0, y0), (y0 + l, y0 + l + 2.0)):
+        for k in range(slots):
+            d.box(LICON, start + k * 0.71, s0, start + k * 0.71 + 0.19, s1)
+        h0, h1 = (y0 - HIGH_HEAD, y0 + 0.08) if s1 == y0 else (y0 + l - 0.08, y0 + l + HIGH_HEAD)
+        d.box(LI, x0, h0, x0 + w, h1)
+        heads.append((h0, h1))
+    return heads
+
+
+# MIM CAPACITOR
+def mim(d, x0, y0, w, l):
+    """cap_mim_m3_1: capm from (x0, y0), metal3 bottom plate around it, metal4 top plate over the contacts."""
+    d.box(CAPM, x0, y0, x0 + w, y0 + l)
+    d.box(M3, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    d.box(M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    d.cuts(VIA3, x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2, 0.1)
+
+
+# TAP RINGS
+def ring(d, x0, y0, x1, y1, kind, width=0.41):
+    """A substrate (p) or n-well (n) tap ring with metal1 over it; the inner edge is the given box."""
+    implant = PSDM if kind == "p" else NSDM
+    ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
+    sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        d.box(TAP, sx0, sy0, sx1, sy1)
+        d.box(LI, sx0, sy0, sx1, sy1)
+        d.box(M1, sx0, sy0, sx1, sy1)
+    d.box(implant, ox0 - IMPLANT, oy0 - IMPLANT, ox1 + IMPLANT, y0 + IMPLANT)
+    d.box(implant, ox0 - IMPLANT, y1 - IMPLANT, ox1 + IMPLANT, oy1 + IMPLANT)
+    d.box(implant, ox0 - IMPLANT, oy0 - IMPLANT, x0 + IMPLANT, oy1 + IMPLANT)
+    d.box(implant, x1 - IMPLANT, oy0 - IMPLANT, ox1 + IMPLANT, oy1 + IMPLANT)
+    for sx0, sy0, sx1, sy1 in sides[:2]:
+        d.cuts(LICON, sx0, sy0, sx1, sy1, CONTACT, 0.17, 0.12)
+        d.cuts(MCON, sx0, sy0, sx1, sy1, CONTACT, 0.19, 0.12)
+    for sx0, sy0, sx1, sy1 in sides[2:]:
+        d.cuts(LICON, sx0, sy0 + 0.2, sx1, sy1 - 0.2, CONTACT, 0.17, 0.12)
+        d.cuts(MCON, sx0, sy0 + 0.2, sx1, sy1 - 0.2, CONTACT, 0.19, 0.12)
+    if kind == "n":
+        d.box(NWELL, ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
+    return ox0, oy0, ox1, oy1
+
+
+# ROW BUILDERS
+def unit_row(pattern, gate, drain, source):
+    """Fingers and strips of a row of two-finger units, with a dummy at each end."""
+    gates = [None] + [gate[unit] for unit in pattern for _ in (0, 1)] + [None]
+    strips = [source, source]
+    for unit in pattern:
+        strips += [drain[unit], source]
+    return gates, strips + [source]
+
+
+def plain_row(fingers, gate, first, second):
+    """Fingers and strips of one device, strips alternating from 'first', with a dummy at each end."""
+    strips = [first if k % 2 == 0 else second for k in range(fingers + 1)]
+    return [None] + [gate] * fingers + [None], [strips[0]] + strips + [strips[-1]]
+
+
+def row_width(l, fingers):
+    return 2 * DIFF_END + CONTACT + fingers * (l + CONTACT + 2 * GATE_GAP)
+
+
+def channel(d, lower, upper, joined):
+    """Fill the gap between two rows' facing gate bars: contact implant always, metal1 when one net."""
+    x0, x1 = min(lower["x0"], upper["x0"]), max(lower["x1"], upper["x1"])
+    d.box(NPC, x0, lower["gate_y"]["top"][0] - 0.04, x1, upper["gate_y"]["bottom"][1] + 0.04)
+    if joined:
+        d.box(M1, x0, lower["gate_y"]["top"][0], x1, upper["gate_y"]["bottom"][1])
+        return lower["gate_y"]["top"][0], upper["gate_y"]["bottom"][1]
+
+
+ROW_GAP = 2 * (BAR_GAP + BAR) + 0.21    # diffusion to diffusion across a gate channel
+
+
+def buses(wiring, row, nets, spans, gap=0.4):
+    """Metal2 rows over a MOS row, one per net, across the row and on to the x given for that net."""
+    height = (row["y1"] - row["y0"] - (len(nets) + 1) * gap) / len(nets)
+    for k, net in enumerate(nets):
+        y = row["y0"] + gap + height / 2 + k * (height + gap)
+        reach = spans.get(net, [])
+        wiring.row(net, min([row["x0"], *reach]), max([row["x1"], *reach]), y, height)
+
+
+# STAGE 1
+def stage1():
+    d = Drawing("vg_stage1")
+    wiring = Wiring(d)
+    pair, tail, bleed = STAGE1["pair"], STAGE1["tail"], STAGE1["bleed"]
+    for device in (pair, bleed, tail):
+        if device["nf"] % 2:
+            raise ValueError("stage 1 devices need an even nf: two rows of two-finger units")
+    x1n_trunk, inp_trunk, trunk_width = 7.5, 9.0, 1.0
+    bleed_units = bleed["nf"] // 2
+    bleed_width = row_width(bleed["l"], bleed_units * 2 + 2)
+    tail_width = row_width(tail["l"], tail["nf"] // 2 + 2)
+    half = max(bleed_width / 2 + 0.7 + 0.41 + 0.18 + 0.6, tail_width / 2 + 1.0)
+
+    # TAIL, TWO ROWS
+    tail_w = tail["w"] / tail["nf"]
+    tail_fingers = tail["nf"] // 2
+    width = row_width(tail["l"], tail_fingers + 2)
+    gates, strips = plain_row(tail_fingers, "nb1", "vss", "tail")
+    low = mos(d, wiring, -width / 2, 0, "n", tail["l"], tail_w, gates, strips, ["top"] * len(gates))
+    high = mos(d, wiring, -width / 2, tail_w + ROW_GAP, "n", tail["l"], tail_w, gates, strips, ["bottom"] * len(gates))
+    n0, n1 = channel(d, low, high, True)
+    d.label("m1", "nb1", low["x0"], n0, low["x0"] + 1.0, n1)
+
+    # INPUT PAIR, TWO ROWS IN A B B A ORDER
+    pair_w = pair["w"] / pair["nf"]
+    units = pair["nf"] // 2
+    width = row_width(pair["l"], units * 2 + 2)
+    drain, gate = {"a": "x1n", "b": "x1p"}, {"a": "inp", "b": "inn"}
+    rows = []
+    y = high["y1"] + 1.6
+    for first in ("b", "a"):
+        gates, strips = unit_row(pair_pattern(units, first), gate, drain, "tail")
+        sides = ["bottom" if g == "inn" else "top" for g in gates]
+        rows.append(mos(d, wiring, -width / 2, y, "n", pair["l"], pair_w, gates, strips, sides))
+        y += pair_w + ROW_GAP
+    channel(d, rows[0], rows[1], False)
+    for row in rows:
+        for side, net, x in (("top", "inp", -inp_trunk), ("bottom", "inn", inp_trunk)):
+            g0, g1 = gate_bus(d, row, side, min(x, row["x0"]), max(x, row["x1"]))
+            d.stack(x - 0.5, g0 - 0.1, x + 0.5, g1 + 0.1, "m1", "m3")
+        buses(wiring, row, ["x1n", "tail", "x1p"], {"x1n": [-x1n_trunk - 0.5], "x1p": [x1n_trunk + 0.5]})
+    for row in (low, high):
+        buses(wiring, row, ["vss", "tail"], {"vss": [-half - 0.41, half + 0.41]})
+    for x in (-3.5, 0, 3.5):
+        wiring.trunk("tail", x, low["y0"], rows[1]["y1"], 1.2)
+    pair_top = rows[1]["gate_y"]["top"][1]
+
+    # LOAD AND FEEDBACK RESISTORS, ONE MIRRORED GROUP
+    rl, rf = STAGE1["rl"], STAGE1["rf"]
+    rl_w, rf_w = rl["w"] / rl["parallel"], rf["w"] / rf["parallel"]
+    if rl["parallel"] != 2 or rf["parallel"] != 2:
+        raise ValueError("the resistor group holds RL and Rf as two parallel segments each")
+    slots = [("dummy", 1.0), ("rf1", rf_w), ("rl1", rl_w), ("rl2", rl_w), ("rf2", rf_w)]
+    slots += [(name, w) for name, w in reversed(slots)]
+    ends = {"rf1": ("inp", "x1n"), "rl1": ("x1n", "vdd"), "rl2": ("x1p", "vdd"), "rf2": ("inn", "x1p")}
+    lengths = {"rf1": rf["l"], "rf2": rf["l"], "rl1": rl["l"], "rl2": rl["l"], "dummy": max(rl["l"], rf["l"])}
+    group = sum(w for _, w in slots) + (len(slots) - 1) * RES_GAP
+    below = ["inp", "x1n", "x1p", "inn"]
+    above = ["x1n", "vdd", "x1p"]
+    track, pitch = 0.6, 0.95
+    body = pair_top + 1.0 + len(below) * pitch + RES_HEAD + 0.5
+    longest = max(lengths.values())
+    x = -group / 2
+    for name, w in slots:
+        if name == "dummy":
+            res_dummy(d, x, body, w, longest)
+        else:
+            bottom, top = ends[name]
+            res_generic(d, wiring, x, body, w, lengths[name], bottom, top)
+            column = min(w, 1.0)
+            head_low = body - RES_HEAD + 0.1
+            head_high = body + lengths[name] + RES_HEAD - 0.1
+            y_low = body - RES_HEAD - 0.4 - (below.index(bottom) + 0.5) * pitch
+            y_high = body + longest + RES_HEAD + 0.4 + (above.index(top) + 0.5) * pitch
+            wiring.column(bottom, x + w / 2, y_low - track / 2, head_low, column)
+            wiring.column(top, x + w / 2, head_high, y_high + track / 2, column)
+        x += w + RES_GAP
+    spans = {"inp": -inp_trunk, "x1n": -x1n_trunk, "x1p": x1n_trunk, "inn": inp_trunk, "vdd": 0}
+    for k, net in enumerate(below):
+        y = body - RES_HEAD - 0.4 - (k + 0.5) * pitch
+        reach = [c[1] for c in wiring.columns if c[0] == net and abs(c[2] - (y - track / 2)) < 1e-6]
+        reach += [c[3] for c in wiring.columns if c[0] == net and abs(c[2] - (y - track / 2)) < 1e-6]
+        wiring.row(net, min(reach + [spans[net] - 0.5]), max(reach + [spans[net] + 0.5]), y, track)
+    res_top = body + longest + RES_HEAD + 0.4 + len(above) * pitch
+    for k, net in enumerate(above):
+        y = body + longest + RES_HEAD + 0.4 + (k + 0.5) * pitch
+        reach = [c[1] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
+        reach += [c[3] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
+        wiring.row(net, min(reach + [spans[net] - 0.5]), max(reach + [spans[net] + 0.5]), y, track)
+    inp_low = rows[0]["gate_y"]["top"][0] - 0.1
+    inn_low = rows[0]["gate_y"]["bottom"][0] - 0.1
+    wiring.trunk("inp", -inp_trunk, inp_low, body - RES_HEAD - 0.4, trunk_width)
+    wiring.trunk("inn", inp_trunk, inn_low, body - RES_HEAD - 0.4, trunk_width)
+    d.label("m3", "inp", -inp_trunk - 0.5, inp_low, -inp_trunk + 0.5, inp_low + 1.0)
+    d.label("m3", "inn", inp_trunk - 0.5, inn_low, inp_trunk + 0.5, inn_low + 1.0)
+
+    # BLEEDS, TWO ROWS IN A B B A ORDER, IN ONE N-WELL
+    bleed_w = bleed["w"] / bleed["nf"]
+    units = bleed["nf"] // 2
+    width = row_width(bleed["l"], units * 2 + 2)
+    y = res_top + 2.5
+    brows = []
+    for first, side in (("a", "top"), ("b", "bottom")):
+        gates, strips = unit_row(pair_pattern(units, first), {"a": "pb1", "b": "pb1"}, drain, "vdd")
+        brows.append(mos(d, wiring, -width / 2, y, "p", bleed["l"], bleed_w, gates, strips, [side] * len(gates)))
+        y += bleed_w + ROW_GAP
+    p0, p1 = channel(d, brows[0], brows[1], True)
+    d.label("m1", "pb1", brows[0]["x0"], p0, brows[0]["x0"] + 1.0, p1)
+    nring = ring(d, brows[0]["x0"] - 0.7, brows[0]["y0"] - 0.8, brows[0]["x1"] + 0.7, brows[1]["y1"] + 0.9, "n")
+    for row in brows:
+        buses(wiring, row, ["x1n", "vdd", "x1p"],
+              {"vdd": [nring[0], nring[2]], "x1n": [-x1n_trunk - 0.5], "x1p": [x1n_trunk + 0.5]})
+    for x in (nring[0] + 0.205, nring[2] - 0.205):
+        wiring.column("vdd", x, nring[1], nring[3], 0.41, draw=False)
+    wiring.trunk("vdd", 0, res_top - len(above) * pitch, brows[1]["y1"], 1.5)
+    top = brows[1]["y1"]
+    wiring.trunk("x1n", -x1n_trunk, rows[0]["y0"], top, trunk_width)
+    wiring.trunk("x1p", x1n_trunk, rows[0]["y0"], top, trunk_width)
+    d.label("m3", "x1n", -x1n_trunk - 0.5, top - 1.0, -x1n_trunk + 0.5, top)
+    d.label("m3", "x1p", x1n_trunk - 0.5, top - 1.0, x1n_trunk + 0.5, top)
+    d.label("m1", "vdd", nring[0], nring[3] - 0.41, nring[0] + 1.0, nring[3])
+
+    # SUBSTRATE RING
+    outer = ring(d, -half, low["y0"] - 1.0, half, nring[3] + 0.18 + 0.6, "p")
+    for x in (-half - 0.205, half + 0.205):
+        wiring.column("vss", x, outer[1], outer[3], 0.41, draw=False)
+    d.label("m1", "vss", outer[0], outer[1], outer[0] + 1.0, outer[1] + 0.41)
+    wiring.finish()
+    return d
+
+
+def main():
+    folder = pathlib.Path("build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for build in (stage1,):
+        drawing = build()
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library.add(drawing.cell)
+        library.write_gds(folder / f"{drawing.cell.name}.gds")
+        x0, y0, x1, y1 = drawing.bounds()
+        print(f"{drawing.cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
