@@ -19,7 +19,7 @@ STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
     "rg": {"w": 0.35, "l": 59, "series": 2},
     "pair": {"w": 96, "l": 0.15, "nf": 8},
-    "rs": {"w": 4, "l": 16, "series": 1},
+    "rs": {"w": 4, "l": 16, "series": 2},
     "rt": {"w": 8, "l": 13.3, "parallel": 2},
     "rd": {"w": 2, "l": 50, "series": 2},
     "bleed": {"w": 600, "l": 0.25, "nf": 20},
@@ -66,6 +66,20 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.placed = {}
+
+    def cut(self, layer, x, y, size, space):
+        """One cut, left out where it would crowd a cut already placed (crossings of overlapping rows)."""
+        x, y = snap(x), snap(y)
+        grid = self.placed.setdefault(layer, {})
+        key = (int(x // 2), int(y // 2))
+        for i in (-1, 0, 1):
+            for j in (-1, 0, 1):
+                for ox, oy in grid.get((key[0] + i, key[1] + j), ()):
+                    if abs(ox - x) < size + space - 1e-6 and abs(oy - y) < size + space - 1e-6:
+                        return
+        grid.setdefault(key, []).append((x, y))
+        self.box(layer, x, y, x + size, y + size)
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -83,8 +97,7 @@ class Drawing:
         bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
         for column in range(columns):
             for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.box(layer, x, y, x + size, y + size)
+                self.cut(layer, left + column * pitch, bottom + row * pitch, size, space)
 
     def stack(self, x0, y0, x1, y1, low, high):
         """Metal pads on every level from low to high, with the cuts between them."""
@@ -121,8 +134,9 @@ class Wiring:
         self.drawing.box(M2, x0, y - width / 2, x1, y + width / 2)
         self.rows.append((net, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2))
 
-    def trunk(self, net, x, y0, y1, width):
-        self.drawing.box(M3, x - width / 2, y0, x + width / 2, y1)
+    def trunk(self, net, x, y0, y1, width, draw=True):
+        if draw:
+            self.drawing.box(M3, x - width / 2, y0, x + width / 2, y1)
         self.trunks.append((net, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1)))
 
     def finish(self):
@@ -133,11 +147,13 @@ class Wiring:
             for net, ax0, ay0, ax1, ay1 in lower:
                 for other, bx0, by0, bx1, by1 in upper:
                     x0, y0, x1, y1 = max(ax0, bx0), max(ay0, by0), min(ax1, bx1), min(ay1, by1)
-                    if net != other or y1 - y0 < size + 2 * enclosure - 1e-6:
+                    wide_x = x1 - x0 >= size + 2 * enclosure - 1e-6
+                    wide_y = y1 - y0 >= size + 2 * enclosure - 1e-6
+                    if net != other or not (wide_x or wide_y):
                         continue
-                    side = enclosure if x1 - x0 >= size + 2 * enclosure - 1e-6 else narrow
-                    if x1 - x0 >= size + 2 * side - 1e-6:
-                        self.drawing.cuts(layer, x0, y0, x1, y1, size, space, side, enclosure)
+                    side_x, side_y = enclosure if wide_x else narrow, enclosure if wide_y else narrow
+                    if x1 - x0 >= size + 2 * side_x - 1e-6 and y1 - y0 >= size + 2 * side_y - 1e-6:
+                        self.drawing.cuts(layer, x0, y0, x1, y1, size, space, side_x, side_y)
 
 
 # MOS FINGER ROW
@@ -258,13 +274,18 @@ def res_high(d, x0, y0, w, l):
     d.box(NPC, x0 - 0.095, y0 - HIGH_HEAD - 0.095, x0 + w + 0.095, y0 + l + HIGH_HEAD + 0.095)
     slots = max(1, int((w - 0.16 - 0.19) / 0.71 + 1e-6) + 1)
     start = x0 + (w - (slots - 1) * 0.71 - 0.19) / 2
+    margin = max(0.2, (1.27 - w) / 2)
+    d.box(RPM, x0 - margin, y0 - HIGH_HEAD - 0.2, x0 + w + margin, y0 + l + HIGH_HEAD + 0.2)
     heads = []
     for s0, s1 in ((y0 - 2.0, y0), (y0 + l, y0 + l + 2.0)):
         for k in range(slots):
             d.box(LICON, start + k * 0.71, s0, start + k * 0.71 + 0.19, s1)
         h0, h1 = (y0 - HIGH_HEAD, y0 + 0.08) if s1 == y0 else (y0 + l - 0.08, y0 + l + HIGH_HEAD)
         d.box(LI, x0, h0, x0 + w, h1)
-        heads.append((h0, h1))
+        m0, m1 = (x0 + w / 2 - 0.125, x0 + w / 2 + 0.125) if w < 0.6 else (x0 + 0.05, x0 + w - 0.05)
+        d.box(M1, m0, h0 + 0.03, m1, h1 - 0.03)
+        d.cuts(MCON, m0, h0 + 0.03, m1, h1 - 0.03, CONTACT, 0.19, 0.03, 0.06)
+        heads.append((h0 + 0.03, h1 - 0.03))
     return heads
 
 
@@ -337,10 +358,13 @@ ROW_GAP = 2 * (BAR_GAP + BAR) + 0.21    # diffusion to diffusion across a gate c
 def buses(wiring, row, nets, spans, gap=0.4):
     """Metal2 rows over a MOS row, one per net, across the row and on to the x given for that net."""
     height = (row["y1"] - row["y0"] - (len(nets) + 1) * gap) / len(nets)
+    placed = {}
     for k, net in enumerate(nets):
         y = row["y0"] + gap + height / 2 + k * (height + gap)
         reach = spans.get(net, [])
         wiring.row(net, min([row["x0"], *reach]), max([row["x1"], *reach]), y, height)
+        placed[net] = (y - height / 2, y + height / 2)
+    return placed
 
 
 # STAGE 1
@@ -475,10 +499,255 @@ def stage1():
     return d
 
 
+# STAGE 2
+def span(sign, u0, u1):
+    """Left and right x of the piece from u0 to u1 out from the axis, on the side given by sign."""
+    return min(sign * u0, sign * u1), max(sign * u0, sign * u1)
+
+
+def stage2():
+    d = Drawing("vg_stage2")
+    wiring = Wiring(d)
+    sizes = STAGE2
+    cc, rg, rd = sizes["cc"], sizes["rg"], sizes["rd"]
+    pair, rs, rt = sizes["pair"], sizes["rs"], sizes["rt"]
+    bleed, rb, load = sizes["bleed"], sizes["rb"], sizes["load"]
+    load_rg, load_ca = sizes["load_rg"], sizes["load_ca"]
+    if rg["series"] != 2 or rd["series"] != 2 or rs["series"] != 2 or rt["parallel"] != 2:
+        raise ValueError("stage 2 draws RG, RD and RS as two series segments and RT as two parallel ones")
+    if pair["nf"] % 2 or bleed["nf"] % 2:
+        raise ValueError("stage 2 devices need an even nf")
+    halves = {-1: {"x1": "x1p", "g2": "g2p", "s": "sp", "out": "outn", "bs": "bsn", "gate": "gaten"},
+              1: {"x1": "x1n", "g2": "g2n", "s": "sn", "out": "outp", "bs": "bsp", "gate": "gatep"}}
+
+    # COUPLING CAPACITORS, GATE AND OUTPUT RESISTORS
+    rg_l = rg["l"] / 2
+    rd_l = rd["l"] / 2
+    rg_u = [0.8, 2.1]                 # inner and outer RG segment centres
+    rd_u = (3.3, 3.3 + rd["w"])
+    plate_u = rd_u[1] + 1.0
+    rg_body = 2.6
+    rd_body = 4.0
+    d.box(RPM, -rg_u[1] - rg["w"] / 2 - 0.46, rg_body - HIGH_HEAD - 0.2, rg_u[1] + rg["w"] / 2 + 0.46, rg_body + rg_l + HIGH_HEAD + 0.2)
+    plate_top = cc["l"]
+    mid_y = rd_body - RES_HEAD - 0.25
+    for sign, net in halves.items():
+        heads = {}
+        for k, u in enumerate(rg_u):
+            x0 = sign * u - rg["w"] / 2
+            heads[k] = res_high(d, x0, rg_body, rg["w"], rg_l)
+        (low0, low1), (high0, high1) = heads[0]
+        d.box(M1, sign * rg_u[0] - 0.125, high0, sign * rg_u[1] + 0.125, high1)
+        low0, low1 = heads[1][0]
+        wiring.column(net["g2"], sign * rg_u[1], low0, low1)
+        x0, x1 = span(sign, rg_u[1] - 0.3, plate_u - 0.2)
+        wiring.row(net["g2"], x0, x1, (low0 + low1) / 2, 0.6)
+        x0, x1 = span(sign, plate_u - 1.1, plate_u - 0.1)
+        d.box(M3, x0, (low0 + low1) / 2 - 0.4, x1, (low0 + low1) / 2 + 0.4)
+        wiring.trunks.append((net["g2"], x0, (low0 + low1) / 2 - 0.4, x1, (low0 + low1) / 2 + 0.4))
+        x0, _ = span(sign, rd_u[0], rd_u[1])
+        bottom, top = res_generic(d, wiring, x0, rd_body, rd["w"], rd_l, "rdmid", net["out"])
+        wiring.column("rdmid", x0 + rd["w"] / 2, mid_y - 0.3, bottom[2], 1.0)
+        out_column = (x0 + rd["w"] / 2, top[1])
+        x0, _ = span(sign, plate_u, plate_u + cc["w"])
+        mim(d, x0, 0, cc["w"], cc["l"])
+        d.label("m4", net["x1"], x0 + cc["w"] / 2 - 1, cc["l"] / 2 - 1, x0 + cc["w"] / 2 + 1, cc["l"] / 2 + 1)
+        net["rd_column"] = out_column
+    d.box(M1, -rg_u[0] - 0.125, heads[0][0][0], rg_u[0] + 0.125, heads[0][0][1])
+    d.label("m1", "vg2", -0.3, heads[0][0][0], 0.3, heads[0][0][1])
+    wiring.row("rdmid", -rd_u[1], rd_u[1], mid_y, 0.6)
+
+    # PAIR BAND TRACKS
+    base = plate_top + 0.2 + 0.6
+    track_y = {"rsmid": base + 0.4, "vss": base + 1.2, "out": base + 2.0, "pbl": base + 2.6}
+
+    # INPUT PAIR, TWO ROWS IN A B B A ORDER, ONE DIFFUSION PER SOURCE NET
+    pair_w = pair["w"] / pair["nf"]
+    units = pair["nf"] // 2
+    gate, drain, source = {"a": "g2p", "b": "g2n"}, {"a": "outn", "b": "outp"}, {"a": "sp", "b": "sn"}
+    island_gap = 0.4
+    rows = []
+    y = base + 3.9
+    for first in ("a", "b"):
+        pattern = pair_pattern(units, first)
+        islands = []
+        for unit in pattern:
+            if islands and islands[-1][0] == unit:
+                islands[-1][1] += 1
+            else:
+                islands.append([unit, 1])
+        widths = []
+        for k, (unit, count) in enumerate(islands):
+            fingers = 2 * count + (k == 0) + (k == len(islands) - 1)
+            widths.append(row_width(pair["l"], fingers))
+        x = -(sum(widths) + island_gap * (len(widths) - 1)) / 2
+        parts = []
+        for k, (unit, count) in enumerate(islands):
+            gates, strips = unit_row([unit] * count, gate, drain, source[unit])
+            if k:
+                gates, strips = gates[1:], strips[1:]
+            if k < len(islands) - 1:
+                gates, strips = gates[:-1], strips[:-1]
+            sides = ["top" if g == "g2p" else "bottom" for g in gates]
+            parts.append(mos(d, wiring, x, y, "n", pair["l"], pair_w, gates, strips, sides))
+            x += widths[k] + island_gap
+        row = {"x0": parts[0]["x0"], "x1": parts[-1]["x1"], "y0": y, "y1": y + pair_w, "gate_y": parts[0]["gate_y"]}
+        d.box(NSDM, row["x0"] - IMPLANT, y - IMPLANT, row["x1"] + IMPLANT, y + pair_w + IMPLANT)
+        d.box(NPC, row["x0"], row["gate_y"]["top"][0] - 0.04, row["x1"], row["gate_y"]["top"][1] + 0.04)
+        rows.append(row)
+        y += pair_w + ROW_GAP
+    channel(d, rows[0], rows[1], False)
+
+    # substrate taps beside the pair, in local interconnect under the gate wiring
+    for sign in (-1, 1):
+        x0, x1 = span(sign, rows[0]["x1"] + 0.3, rows[0]["x1"] + 0.71)
+        y0, y1 = rows[0]["y0"], rows[1]["y1"]
+        d.box(TAP, x0, y0, x1, y1)
+        d.box(PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        d.box(LI, x0, y0, x1, y1)
+        d.cuts(LICON, x0, y0, x1, y1, CONTACT, 0.17, 0.12)
+    trunk_u = 4.1
+    for row in rows:
+        for side, net, sign in (("top", "g2p", -1), ("bottom", "g2n", 1)):
+            x = sign * trunk_u
+            g0, g1 = gate_bus(d, row, side, min(x, row["x0"]), max(x, row["x1"]))
+            d.stack(x - 0.5, g0 - 0.1, x + 0.5, g1 + 0.1, "m1", "m3")
+    pair_top = rows[1]["gate_y"]["top"][1]
+    for sign, net in halves.items():
+        x = sign * trunk_u
+        d.box(M3, x - 0.5, plate_top - 1.0, x + 0.5, pair_top + 0.1)
+        x0, x1 = span(sign, trunk_u - 0.5, plate_u + 1.0)
+        d.box(M3, x0, plate_top - 1.0, x1, plate_top + 0.2)
+
+    # SOURCE RESISTORS BESIDE THE PAIR
+    rs_l = rs["l"] / 2
+    rt_w = rt["w"] / 2
+    res_body = base + 4.3
+    slots_u = []
+    u = trunk_u + 1.0
+    for name, w in (("rs", rs["w"]), ("rt", rt_w), ("rt", rt_w), ("dummy", 1.0)):
+        slots_u.append((name, u, w))
+        u += w + RES_GAP
+    out_trunk = u + 0.2
+    reach = slots_u[2][1] + rt_w
+    for row in rows:
+        row["buses"] = buses(wiring, row, ["outn", "sp", "sn", "outp"],
+                             {"outn": [-out_trunk - 0.5], "outp": [out_trunk + 0.5], "sp": [-reach], "sn": [reach]})
+    for sign, net in halves.items():
+        for name, u0, w in slots_u:
+            x0, _ = span(sign, u0, u0 + w)
+            xc = x0 + w / 2
+            if name == "dummy":
+                res_dummy(d, x0, res_body, w, rt["l"])
+                continue
+            length = rs_l if name == "rs" else rt["l"]
+            bottom_net = "rsmid" if name == "rs" else "vss"
+            bottom, top = res_generic(d, wiring, x0, res_body, w, length, bottom_net, net["s"])
+            wiring.column(bottom_net, xc, track_y[bottom_net] - 0.3, bottom[2], min(w, 1.0))
+            wiring.column(net["s"], xc, top[1], rows[1]["buses"][net["s"]][1], min(w, 1.0))
+    d.box(M2, -slots_u[0][1] - rs["w"] / 2 - 0.5, track_y["rsmid"] - 0.3, slots_u[0][1] + rs["w"] / 2 + 0.5, track_y["rsmid"] + 0.3)
+    wiring.rows.append(("rsmid", -slots_u[0][1] - rs["w"], track_y["rsmid"] - 0.3, slots_u[0][1] + rs["w"], track_y["rsmid"] + 0.3))
+    for sign, net in halves.items():
+        wiring.trunk(net["s"], sign * (slots_u[0][1] + rs["w"] / 2), rows[0]["y0"], rows[1]["y1"], 1.0)
+
+    # LOADS AND BLEEDS, MIRRORED
+    bleed_w = bleed["w"] / bleed["nf"]
+    load_w = load["w"] / load["nf"]
+    bleed_y = track_y["pbl"] + BAR_GAP + BAR - 0.08 - 0.085
+    bleed_width = row_width(bleed["l"], bleed["nf"] + 2)
+    load_width = row_width(load["l"], load["nf"] + 2)
+    ring_u0 = out_trunk + 1.1
+    bleed_u = ring_u0 + 0.41 + 0.7
+    load_u = bleed_u + bleed_width + 1.0
+    ring_u1 = load_u + load_width + 0.7
+    load_y = bleed_y + 6.0
+    split = load_y + 0.4 + (load_w - 1.2) / 2
+    outer_u = ring_u1 + 0.41 + 0.2
+    half = max(plate_u + cc["w"] + 0.2, outer_u + 0.6 + max(load_rg["w"], rb["w"]) + 0.3) + 0.7
+    for sign, net in halves.items():
+        x0, _ = span(sign, bleed_u, bleed_u + bleed_width)
+        gates, strips = plain_row(bleed["nf"], "pbl", net["bs"], net["out"])
+        mb = mos(d, wiring, x0, bleed_y, "p", bleed["l"], bleed_w, gates, strips, ["bottom"] * len(gates))
+        g0, g1 = gate_bus(d, mb, "bottom", mb["x0"], mb["x1"])
+        wiring.columns.append(("pbl", mb["x0"], g0, mb["x1"], g1))
+        x0, _ = span(sign, load_u, load_u + load_width)
+        gates, strips = plain_row(load["nf"], net["gate"], "vdd", net["out"])
+        ml = mos(d, wiring, x0, load_y, "p", load["l"], load_w, gates, strips, ["top"] * len(gates))
+        g0, g1 = gate_bus(d, ml, "top", ml["x0"] - 0.3, ml["x1"] + 0.3)
+        wiring.columns.append((net["gate"], ml["x0"] - 0.3, g0, ml["x1"] + 0.3, g1))
+        top = mb["y1"] + 0.9
+        x0, x1 = span(sign, ring_u0, ring_u1)
+        nring = ring(d, x0, bleed_y - 0.9, x1, top, "n")
+        for x in (nring[0] + 0.205, nring[2] - 0.205):
+            wiring.column("vdd", x, nring[1], nring[3], 0.41, draw=False)
+
+        # bleed and load buses
+        x0, x1 = span(sign, out_trunk - 0.5, outer_u + 3.0)
+        wiring.row(net["out"], x0, x1, (bleed_y + 0.4 + split) / 2, split - bleed_y - 0.4)
+        x0, x1 = span(sign, load_u, ring_u1 + 0.41)
+        wiring.row("vdd", x0, x1, (split + 0.4 + load_y + load_w - 0.1) / 2, load_y + load_w - 0.1 - split - 0.4)
+        x0, x1 = span(sign, bleed_u, outer_u + 5.0)
+        wiring.row(net["bs"], x0, x1, (load_y + load_w + 1.0 + mb["y1"] - 0.4) / 2, mb["y1"] - 0.4 - load_y - load_w - 1.0)
+        gate_y = ml["gate_y"]["top"]
+        x0, x1 = span(sign, load_u + load_width / 2, outer_u + 2.0)
+        wiring.row(net["gate"], x0, x1, sum(gate_y) / 2, gate_y[1] - gate_y[0])
+
+        # load gate resistor and bleed source resistor, outside the well
+        x0, _ = span(sign, outer_u + 0.6, outer_u + 0.6 + load_rg["w"])
+        rg_body = load_y - 1.0
+        (h0, h1), (t0, t1) = res_high(d, x0, rg_body, load_rg["w"], load_rg["l"])
+        xc = x0 + load_rg["w"] / 2
+        wiring.column(net["out"], xc, h0, h1, 1.0)
+        wiring.column(net["gate"], xc, t0, sum(gate_y) / 2 + 0.15, 1.0)
+        x0, _ = span(sign, outer_u + 0.6, outer_u + 0.6 + rb["w"])
+        rb_body = mb["y1"] - rb["l"] - 3.0
+        bottom, top_head = res_generic(d, wiring, x0, rb_body, rb["w"], rb["l"], net["bs"], "vdd")
+        wiring.column(net["bs"], x0 + rb["w"] / 2, bottom[1], bottom[2], 1.0)
+        j0, j1 = span(sign, ring_u1, outer_u + 1.0)
+        d.box(M1, j0, top_head[1], j1, top_head[2])
+
+        # load capacitor over the bleed, top plate to the gate
+        ca_u = bleed_u + (bleed_width - load_ca["w"]) / 2
+        x0, _ = span(sign, ca_u, ca_u + load_ca["w"])
+        ca_y = mb["y1"] - load_ca["l"] - 0.5
+        mim(d, x0, ca_y, load_ca["w"], load_ca["l"])
+        d.box(M3, x0 + 2.0, ca_y + load_ca["l"], x0 + load_ca["w"] - 2.0, nring[3] - 0.05)
+        d.stack(x0 + 2.0, nring[3] - 0.41, x0 + load_ca["w"] - 2.0, nring[3], "m1", "m3")
+        gx = sign * (outer_u + 1.6)
+        d.stack(gx - 0.4, sum(gate_y) / 2 - 0.3, gx + 0.4, sum(gate_y) / 2 + 0.3, "m2", "m4")
+        cx0, cx1 = sorted((gx, x0 + load_ca["w"] / 2))
+        d.box(M4, cx0 - 0.4, sum(gate_y) / 2 - 0.4, cx1 + 0.4, sum(gate_y) / 2 + 0.4)
+        d.box(M4, x0 + load_ca["w"] / 2 - 0.4, sum(gate_y) / 2 - 0.4, x0 + load_ca["w"] / 2 + 0.4, ca_y + 1.0)
+
+        # output trunk and ports
+        x = sign * out_trunk
+        wiring.trunk(net["out"], x, track_y["out"] - 0.3, rows[1]["y1"], 1.0)
+        x0, x1 = span(sign, net["rd_column"][0] * sign - 0.5, out_trunk + 0.5)
+        wiring.row(net["out"], x0, x1, track_y["out"], 0.5)
+        wiring.column(net["out"], net["rd_column"][0], net["rd_column"][1], track_y["out"] + 0.25, 1.0)
+        d.label("m3", net["out"], x - 0.5, rows[1]["y1"] - 1.0, x + 0.5, rows[1]["y1"])
+        x0, x1 = span(sign, slots_u[1][1] - 0.3, half + 0.41)
+        wiring.row("vss", x0, x1, track_y["vss"], 0.5)
+        net["ring"] = nring
+    left, right = halves[-1]["ring"], halves[1]["ring"]
+    wiring.row("pbl", left[0], right[2], track_y["pbl"], 0.29)
+    d.label("m2", "pbl", -0.5, track_y["pbl"] - 0.145, 0.5, track_y["pbl"] + 0.145)
+    wiring.row("vdd", left[0], right[2], left[3] - 0.205, 0.41)
+    d.label("m1", "vdd", left[0], left[3] - 0.41, left[0] + 1.0, left[3])
+
+    # SUBSTRATE RING
+    outer = ring(d, -half, -1.0, half, right[3] + 0.8, "p")
+    for x in (-half - 0.205, half + 0.205):
+        wiring.column("vss", x, outer[1], outer[3], 0.41, draw=False)
+    d.label("m1", "vss", outer[0], outer[1], outer[0] + 1.0, outer[1] + 0.41)
+    wiring.finish()
+    return d
+
+
 def main():
     folder = pathlib.Path("build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (stage1,):
+    for build in (stage1, stage2):
         drawing = build()
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(drawing.cell)
