@@ -16,9 +16,4 @@ xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=30 ad=95.7 as=102.1 
 * FEEDBACK
 xrf1 x1n inp sky130_fd_pr__res_generic_po w=4 l=30 $ Rf 360 ohm for 50 ohm per side with gm1 Reff near 10
 xrf2 x1p inn sky130_fd_pr__res_generic_po w=4 l=30
-
-* WIRE LOAD ESTIMATES
-cw1 x1n vss 20f
-cw2 x1p vss 20f
-cw3 tail vss 30f
 .ends vg_stage1

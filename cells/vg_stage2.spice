@@ -24,10 +24,4 @@ xmb1 outp pbl bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 p
 xmb2 outn pbl bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4
 xrb1 vdd bsp sky130_fd_pr__res_generic_po w=4 l=5.5 $ RB 66 ohm lowers the bleed's noise current, headroom is ample
 xrb2 vdd bsn sky130_fd_pr__res_generic_po w=4 l=5.5
-
-* WIRE LOAD ESTIMATES
-cw1 g2p vss 10f
-cw2 g2n vss 10f
-cw3 outp vss 20f
-cw4 outn vss 20f
 .ends vg_stage2
