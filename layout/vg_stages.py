@@ -355,12 +355,16 @@ def channel(d, lower, upper, joined):
 ROW_GAP = 2 * (BAR_GAP + BAR) + 0.21    # diffusion to diffusion across a gate channel
 
 
-def buses(wiring, row, nets, spans, gap=0.4):
+BUS = 1.5   # metal2 over the fingers; wider buses add drain to source capacitance
+
+
+def buses(wiring, row, nets, spans):
     """Metal2 rows over a MOS row, one per net, across the row and on to the x given for that net."""
-    height = (row["y1"] - row["y0"] - (len(nets) + 1) * gap) / len(nets)
+    pitch = (row["y1"] - row["y0"]) / len(nets)
+    height = min(BUS, pitch - 0.4)
     placed = {}
     for k, net in enumerate(nets):
-        y = row["y0"] + gap + height / 2 + k * (height + gap)
+        y = row["y0"] + (k + 0.5) * pitch
         reach = spans.get(net, [])
         wiring.row(net, min([row["x0"], *reach]), max([row["x1"], *reach]), y, height)
         placed[net] = (y - height / 2, y + height / 2)
