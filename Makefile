@@ -3,7 +3,7 @@ CONFIG := signoff/frontamp.toml
 BENCHES := ac noise hd3 function power testmode testmode_open testmode_floating stability startup dc
 CROSSINGS := ss_cold_rlow ss_hot_rlow ff_hot_low ff_cold_rhigh
 
-.PHONY: setup typical test pytest signoff gmid crossings plots
+.PHONY: setup typical test pytest signoff gmid crossings plots layout layout-plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,7 +18,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@signoff run $(CONFIG); status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -33,3 +33,10 @@ crossings:
 
 plots:
 	$(PYTHON) -m vitrogain.datasheet
+
+# LAYOUT
+layout:
+	$(PYTHON) layout/vg_stages.py
+
+layout-plots: layout
+	$(PYTHON) layout/plot.py
