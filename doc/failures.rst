@@ -145,3 +145,77 @@ gm/ID lookup on the wrong side of the curve
 Truncated sweep row reported as an unreadable number
   NumPy raises ValueError for rows of unequal length before the intended
   check. Fix: row lengths are checked first, and the error names the row.
+
+Layout
+------
+
+These were met while drawing the two gain stages with ``layout/vg_stages.py``.
+The checks are ``signoff extract`` and ``signoff run`` on
+``signoff/vg_stage1.toml`` and ``signoff/vg_stage2.toml``, which run Magic's
+full rules, the kit's KLayout deck, netgen and the extracted benches.
+
+Finger straps without vias
+  The first stage-1 extraction found 176 nets against 9, because no via1 was
+  placed on the 0.26 um metal1 straps over the source and drain contacts. The
+  via placement asked for 0.085 um of metal1 on every side of the cut. Fix: a
+  narrow strap takes its via with 0.055 um on the two long sides and 0.085 um
+  at the ends, as via.4a and via.5a allow. The same fault left the stage-2
+  bleed gates open, where the pbl track and the gate bus are 0.29 um tall, so
+  the narrow enclosure may lie along either axis.
+
+Buses that stopped short
+  Some bleed drains and both rows of tail sources were open. The x1n bus of a
+  bleed row began at the x1n trunk, inside the row, and the vss buses of the
+  tail ended before the substrate ring. Fix: every metal2 bus spans its whole
+  row and then runs on to its trunk or ring.
+
+Stage-2 sources split between the pair's rows
+  Each row of the pair had its own sp and sn buses and nothing joined them, and
+  the right-hand RT columns ended at the height of the sp bus, not the sn bus.
+  Fix: a metal3 trunk for sp and for sn over the RS segments joins the rows,
+  and each resistor column runs to the bus of its own net.
+
+Contact enclosures at the finger ends
+  Magic and KLayout reported li.5 on every strap, since the first contact sat
+  0.06 um from the diffusion edge and the local interconnect ended 0.02 um
+  past it. The resistor heads gave met1.4 and met1.2, because their mcon row
+  covered the full head while metal1 covered only a 1 um column. Fix: contacts
+  start 0.12 um inside the diffusion, and every head has metal1 over it.
+
+Gate contact too near p+ diffusion
+  The gate bar was 0.15 um from the diffusion, which put its contact 0.23 um
+  from the bleed's p+ diffusion against 0.235 um (licon.9 with psdm.5a). Fix:
+  the bar is 0.16 um from the diffusion.
+
+Crowded via2 at the output trunk
+  Two like-net metal2 rows that overlap (the bleed's outn bus and the pair's)
+  each dropped a via2 array where they cross the outn trunk, and the cuts
+  merged into shapes longer than 0.2 um (via2.1a_b, via2.2). Fix: a cut is
+  left out where it would crowd one already placed.
+
+Via2 under the coupling capacitor
+  The RG track landed on the Cc bottom plate inside the capm, and Magic wants
+  0.1 um from capm to via2 (capm.8). Fix: a metal3 tab on the inner side of
+  the plate takes the via2, clear of the capm.
+
+Pair too far from a substrate tap
+  The stage-2 pair sits more than 15 um from the substrate ring, so Magic
+  reported LU.2 on every finger. Fix: a p+ tap strip in local interconnect runs
+  beside each side of the pair, under the gate wiring, and the diffusion
+  islands of the pair share one nsdm (nsdm.1 between the islands).
+
+Wiring capacitance from the buses
+  With metal2 buses as tall as the fingers, the stage-1 extraction carried
+  1083 fF of wiring capacitance, about 120 fF from x1n to vdd and 74 fF from
+  x1n to tail, and the stage's S11 at tt rose from -33.7 dB on the schematic
+  to -23.3 dB. Fix: buses are at most 1.5 um tall. The wiring capacitance fell
+  to 880 fF and S11 to -26.0 dB at tt (-17.0 dB at ss_hot).
+
+Rows on a stage alone with schematic neighbours
+  Each stage's row needs the other stage and the bias block around it. With
+  those listed as cells with ``layout = ""``, the row failed with "vg_bias,
+  vg_stage2 has no layout yet; met on the schematic", and a ``cell`` key on
+  the row did not change that. Fix: each configuration lists both drawn
+  stages with their GDS, and the benches include ``cells/vg_bias.spice``
+  themselves, so vg_bias stays schematic there. signoff notes the bias
+  block's 42 devices as kit devices in no layout.
