@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/frontamp.toml
 BENCHES := ac noise hd3 function power testmode testmode_open testmode_floating stability startup dc
 CROSSINGS := ss_cold_rlow ss_hot_rlow ff_hot_low ff_cold_rhigh
+SIGNOFF_FLAGS ?=
 
-.PHONY: setup typical test pytest signoff gmid crossings plots layout layout-plots
+.PHONY: setup typical test pytest signoff stages gmid crossings plots layout layout-plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -13,7 +14,7 @@ typical: setup
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 | head -n 1; done
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest stages signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +22,10 @@ pytest:
 signoff: layout
 	@signoff run $(CONFIG); status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+stages: layout
+	signoff run signoff/vg_stage1.toml $(SIGNOFF_FLAGS)
+	signoff run signoff/vg_stage2.toml $(SIGNOFF_FLAGS)
 
 # DESIGN AIDS
 gmid:

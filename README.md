@@ -54,9 +54,11 @@ Run: `signoff run signoff/frontamp.toml` on 2026-12-24, verdict SIGNOFF OPEN (th
 | Command | What it does |
 | --- | --- |
 | `make typical` | installs the Python packages, then runs every bench of the whole circuit at typical and prints its figures (`signoff sim`, schematic) |
-| `make test` | the Python tests, then `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending` |
+| `make test` | the Python tests, then `make layout`, the two stage configurations and `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending` |
 | `make crossings` | the shortest benches at the crossings of the corners' ranges, outside CI (results in doc/crossings.rst) |
 | `make gmid`, `make plots` | the gm/ID tables and their plot, and the datasheet's curves from the last whole run |
+| `make layout`, `make layout-plots` | draws both gain stages into `build/gds/` with gdstk, and plots them into `doc/figures/` |
+| `make stages` | `make layout`, then `signoff run` on `signoff/vg_stage1.toml` and `signoff/vg_stage2.toml`: DRC, LVS, extraction and each stage's own row at three corners |
 
 `make test` is the test command, and `.ci/run` calls it.
 
@@ -64,7 +66,7 @@ Run: `signoff run signoff/frontamp.toml` on 2026-12-24, verdict SIGNOFF OPEN (th
 
 The project needs `signoff`, the machine's sign-off command, which runs the benches at every corner and mismatch sample, holds each figure to its row and plants the faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-It also needs ngspice, the SKY130 kit under `$PDK_ROOT`, make, and Python 3.11 with numpy, pytest and matplotlib (`requirements.txt`).
+It also needs ngspice, the SKY130 kit under `$PDK_ROOT`, make, and Python 3.11 with numpy, pytest, matplotlib and gdstk (`requirements.txt`).
 
 ## Layout of the repository
 
@@ -72,8 +74,9 @@ It also needs ngspice, the SKY130 kit under `$PDK_ROOT`, make, and Python 3.11 w
 | --- | --- |
 | `cells/` | `vg_stage1`, `vg_stage2`, `vg_ail`, `vg_bias`, `vg_testmode` and the top `vg_frontamp` |
 | `benches/` | plain ngspice decks, one a bench |
+| `layout/` | the gdstk script that draws `vg_stage1` and `vg_stage2`, and the plot of each |
 | `vitrogain/` | gm/ID table builder, detector readout, noise, spectrum and two-port measurements, datasheet plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the amplifier and of each drawn stage, the locked limits and the pending list |
 | `tests/` | tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, sizing, design review and design failures |
 | `crossings/` | the crossing corners for `make crossings` |
