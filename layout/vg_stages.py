@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import pathlib
 
 import gdstk
@@ -35,7 +34,6 @@ POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
 LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
 M2, VIA2, M3, VIA3, M4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM, NSDM, PSDM, NPC, RPM = (89, 44), (93, 44), (94, 20), (95, 20), (86, 20)
-BOUNDARY = (235, 4)
 METALS = {"li": LI, "m1": M1, "m2": M2, "m3": M3, "m4": M4}
 CUTS = {  # cut layer, size, space, enclosure by both metals
     ("li", "m1"): (MCON, 0.17, 0.19, 0.06),
@@ -379,7 +377,9 @@ def stage1():
     for device in (pair, bleed, tail):
         if device["nf"] % 2:
             raise ValueError("stage 1 devices need an even nf: two rows of two-finger units")
-    x1n_trunk, inp_trunk, trunk_width = 7.5, 9.0, 1.0
+    trunk_width = 1.0
+    x1n_trunk = row_width(pair["l"], pair["nf"] + 2) / 2 + 1.4
+    inp_trunk = x1n_trunk + 1.5
     bleed_units = bleed["nf"] // 2
     bleed_width = row_width(bleed["l"], bleed_units * 2 + 2)
     tail_width = row_width(tail["l"], tail["nf"] // 2 + 2)
@@ -610,7 +610,7 @@ def stage2():
         d.box(PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
         d.box(LI, x0, y0, x1, y1)
         d.cuts(LICON, x0, y0, x1, y1, CONTACT, 0.17, 0.12)
-    trunk_u = 4.1
+    trunk_u = max(row["x1"] for row in rows) + 1.07
     for row in rows:
         for side, net, sign in (("top", "g2p", -1), ("bottom", "g2n", 1)):
             x = sign * trunk_u
