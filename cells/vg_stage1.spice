@@ -17,8 +17,4 @@ xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.85 
 xrf1 x1n inp sky130_fd_pr__res_generic_po w=4 l=25 $ Rf 300 ohm for 50 ohm per side with gm1 Reff near 7
 xrf2 x1p inn sky130_fd_pr__res_generic_po w=4 l=25
 
-* WIRE LOAD ESTIMATES
-cw1 x1n vss 20f
-cw2 x1p vss 20f
-cw3 tail vss 30f
 .ends vg_stage1

@@ -28,9 +28,4 @@ xmb2 outn pbl bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 p
 xrb1 vdd bsp sky130_fd_pr__res_generic_po w=8 l=16.6 $ RB 100 ohm lowers the bleed's noise current; wide for matching to the replica
 xrb2 vdd bsn sky130_fd_pr__res_generic_po w=8 l=16.6
 
-* WIRE LOAD ESTIMATES
-cw1 g2p vss 10f
-cw2 g2n vss 10f
-cw3 outp vss 20f
-cw4 outn vss 20f
 .ends vg_stage2
