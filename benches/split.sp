@@ -7,9 +7,11 @@ Front amplifier distortion by stage, and the stage-2 pair's headroom, at 300 mVp
 set num_threads=1
 
 * HEADROOM AT REST
+* VDsat is read from the replica's input device, which has the pair's finger,
+* length and current density, because a drawn stage's devices cannot be probed.
 op
 let vds_rest = v(outp) - v(xdut.xc.xs2.sn)
-let vdsat = @m.xdut.xc.xs2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat = @m.xdut.xc.xb.xmrin.msky130_fd_pr__nfet_01v8[vdsat]
 let vt_rt = v(xdut.xc.xs2.sn)
 echo "vds_rest_v = $&vds_rest"
 echo "vdsat_v = $&vdsat"

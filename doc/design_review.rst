@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cut, by hand arithmetic from the
-plan, the specification and the kit's model files. The table keeps every
+The plan was reviewed twice before the first cut and once more before the
+gain stages were drawn, by hand arithmetic from the plan, the specification
+and the kit's model files. The table keeps every
 finding, what was done about it, and the bench or run that now covers it.
 Rows marked as project rows are in ``signoff/frontamp.toml`` beside the locked
 rows.
@@ -124,3 +125,60 @@ Second review
        transistor HD3 at 300 mVppd out, IIP3 = Pin + (|HD3| - 9.5 dB)/2 is
        -3.2 dBm at tt and -8.9 dBm at ss and -40 C, where the gain is 21 dB
      - open, listed in ``signoff/pending`` under iip3_from_hd3
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 40 27
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The controller's settle count was taken from a testmode bench that
+       never switches ``det_sel`` mid-run, where a change needs 7.3 us (tt)
+       to 8.9 us (ss, -40 C) to settle within 10 uV
+     - serious
+     - The count and the datasheet's waits are to come from one continuous
+       transient that switches as the tester does
+     - not built yet (the controller and its sequence bench), listed in
+       ``signoff/pending``
+   * - Device probes into a drawn stage fail, because its extracted devices
+       are renumbered
+     - serious
+     - No bench probes a drawn stage. The load overdrive takes VSG from the
+       output nodes and Vth from the replica load in ``vg_bias``, and the
+       distortion split reads VDsat from the replica's input device
+     - every bench of ``signoff/frontamp.toml``, run by CI with the
+       ``layout`` keys in place
+   * - A DC sweep of stage 2 moves only its common mode, so a model fitted
+       to it has no differential transfer
+     - serious
+     - The model's stage-2 coefficients are to come from short transients
+       well above the coupling corner
+     - not built yet (the model), listed in ``signoff/pending``
+   * - A patch to a drawn stage's schematic no longer changes what is
+       simulated, so it plants no fault
+     - serious
+     - The circuit fault is now a slip in ``vg_bias`` (``nb1_unit_width``),
+       and a layout fault in the layout script (``stage1_rf_wrong_output``)
+       is caught by LVS
+     - faults check of ``signoff/frontamp.toml`` and
+       ``signoff/vg_stage1.toml``
+   * - IIP3 from the transistor HD3 missed -5 dBm at three places, by
+       headroom at the hot corners and by gain at ss and -40 C
+     - moderate
+     - Each stage's HD3 was measured at the four places, and stage 2 set it
+       at all of them. Stage 2 gained headroom and a more resistive load, a
+       gain-tracking reference narrowed the gain spread, and the first stage
+       was cut. The figures are in ``sizing.rst``
+     - project rows iip3_transistor and gain_ceiling (``hd3`` and ``ac``,
+       every corner), ``make split`` and ``make crossings``
+   * - Cutting the first stage's gain costs noise figure
+     - moderate
+     - The stage-1 pair is 510 um wide at the same current. The noise figure
+       is 5.36 dB at tt and 5.70 dB at worst over the corners and crossings
+       on the schematic
+     - ``noise`` row at every corner, ``make crossings``

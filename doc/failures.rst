@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
+Each entry is a failure met while building the design, with its cause and
 the fix that went in. Figures are from ``signoff sim`` runs at the corner
 named, on the schematic.
 
@@ -41,6 +41,51 @@ Gain of 19 to 23 dB overdrove the test mode
   0.91 dB at ss and 85 C. Fix: a 1.2 kohm res_generic_po across the outputs
   brings the gain to 17.4 dB at tt and 21 dB at ss and -40 C, and the tester
   tone is 0.5 V peak from a 50 ohm source, about 290 mVppd out at tt.
+
+Linearity repair
+----------------
+
+Each attempt below was run with ``signoff sim`` on the schematic at the four
+lock corners and the four crossings, on 2026-12-24.
+
+HD3 of -49.0 dBc at ss and 85 C (IIP3 from HD3 -7.4 dBm)
+  The stage-2 pair had 0.23 V of VDS at the signal peak against a VDsat of
+  0.16 V, because RT dropped 0.24 V below a 0.57 V output. Fix: RT 50 ohm
+  and RS 400 ohm, which keep the degeneration and give 0.08 V more VDS. The
+  stage-2 HD3 there fell to -59.6 dBc.
+
+Gain spread of 4.7 dB after the headroom fix
+  The first stage's gain follows gm1 RL, and with a fixed tail current gm1
+  rose 30% from 85 to -40 C while RL moved with the poly corner. Fix: a
+  degenerated copy of the ibias diode feeds pb1 and nb1, so the stage
+  currents rise with temperature and fall with the poly corner. The spread
+  fell to 3.6 dB.
+
+Weak-inversion reference gave no more temperature slope
+  A Widlar cell run at 0.25 uA a square rose 22% from -40 to 85 C, no more
+  than the strong-inversion cell's 23%, and took 500 um of devices. It was
+  not kept. Raising the input diode's density (W = 2, L = 1) and using forty
+  units took the slope from 16% to 23%.
+
+Output common mode 55 mV from VDD/3 over mismatch
+  Halving the load width to cut the loads' share of the gain also halved the
+  output's common-mode conductance, so stage-to-replica mismatch moved the
+  output common mode with a sigma of 19 mV. Larger RT and RB segments only
+  brought the worst of ten samples to 27 mV, because the replica's own load
+  and the OTA offset remained. Fix: the loads are 16 um, and RD returns its
+  midpoint to vrep, so the stage's own error current closes through the
+  replica loop. The OTA pair and mirror are twice as large. The worst of
+  forty samples is 13.2 mV.
+
+Replica loop phase margin of 52.8 degrees at ss and -40 C
+  The smaller replica load raised the loop gain, and the unity-gain
+  frequency went from 5.5 to 11.5 MHz. Fix: 3.6 pF on pbl. With the RD
+  midpoint on vrep the margin is now 85 degrees.
+
+Noise figure of 6.3 dB at ss, 85 C and low resistors
+  Cutting the first stage to about 13 dB let stage 2's noise through, and
+  the crossing missed the 5.9 dB target. Fix: the stage-1 pair went from 340
+  to 510 um at the same 10 mA. The noise figure there is now 5.70 dB.
 
 Test mode
 ---------
