@@ -8,11 +8,11 @@ import gdstk
 # A MOS is w, l and nf as in the netlist. A resistor is w and l as in the netlist,
 # drawn as "parallel" segments of w/parallel or "series" segments of l/series.
 STAGE1 = {
-    "pair": {"w": 340, "l": 0.25, "nf": 20},
+    "pair": {"w": 510, "l": 0.25, "nf": 30},
     "tail": {"w": 1000, "l": 0.5, "nf": 50},
-    "bleed": {"w": 660, "l": 0.5, "nf": 30},
-    "rl": {"w": 6, "l": 28, "parallel": 2},
-    "rf": {"w": 4, "l": 30, "parallel": 2},
+    "bleed": {"w": 300, "l": 0.5, "nf": 20},
+    "rl": {"w": 6, "l": 15.5, "parallel": 2},
+    "rf": {"w": 4, "l": 25, "parallel": 2},
 }
 STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
@@ -383,7 +383,14 @@ def stage1():
     bleed_units = bleed["nf"] // 2
     bleed_width = row_width(bleed["l"], bleed_units * 2 + 2)
     tail_width = row_width(tail["l"], tail["nf"] // 2 + 2)
-    half = max(bleed_width / 2 + 0.7 + 0.41 + 0.18 + 0.6, tail_width / 2 + 1.0)
+    rl, rf = STAGE1["rl"], STAGE1["rf"]
+    rl_w, rf_w = rl["w"] / rl["parallel"], rf["w"] / rf["parallel"]
+    if rl["parallel"] != 2 or rf["parallel"] != 2:
+        raise ValueError("the resistor group holds RL and Rf as two parallel segments each")
+    slots = [("dummy", 1.0), ("rf1", rf_w), ("rl1", rl_w), ("rl2", rl_w), ("rf2", rf_w)]
+    slots += [(name, w) for name, w in reversed(slots)]
+    group = sum(w for _, w in slots) + (len(slots) - 1) * RES_GAP
+    half = max(bleed_width / 2 + 0.7 + 0.41 + 0.18 + 0.6, tail_width / 2 + 1.0, inp_trunk + 1.2, group / 2 + 0.7)
 
     # TAIL, TWO ROWS
     tail_w = tail["w"] / tail["nf"]
@@ -420,15 +427,8 @@ def stage1():
     pair_top = rows[1]["gate_y"]["top"][1]
 
     # LOAD AND FEEDBACK RESISTORS, ONE MIRRORED GROUP
-    rl, rf = STAGE1["rl"], STAGE1["rf"]
-    rl_w, rf_w = rl["w"] / rl["parallel"], rf["w"] / rf["parallel"]
-    if rl["parallel"] != 2 or rf["parallel"] != 2:
-        raise ValueError("the resistor group holds RL and Rf as two parallel segments each")
-    slots = [("dummy", 1.0), ("rf1", rf_w), ("rl1", rl_w), ("rl2", rl_w), ("rf2", rf_w)]
-    slots += [(name, w) for name, w in reversed(slots)]
     ends = {"rf1": ("inp", "x1n"), "rl1": ("x1n", "vdd"), "rl2": ("x1p", "vdd"), "rf2": ("inn", "x1p")}
     lengths = {"rf1": rf["l"], "rf2": rf["l"], "rl1": rl["l"], "rl2": rl["l"], "dummy": max(rl["l"], rf["l"])}
-    group = sum(w for _, w in slots) + (len(slots) - 1) * RES_GAP
     below = ["inp", "x1n", "x1p", "inn"]
     above = ["x1n", "vdd", "x1p"]
     track, pitch = 0.6, 0.95
