@@ -17,7 +17,7 @@ cbn an inn 1n
 
 * STAGES AND LOAD
 xs1 inp inn x1p x1n nb1 pb1 vdd 0 vg_stage1
-xs2 x1p x1n outp outn vg2 pbl vdd 0 vg_stage2
+xs2 x1p x1n outp outn vg2 pbl vrep vdd 0 vg_stage2
 rload outp outn 1k
 clp outp 0 150f
 cln outn 0 150f

@@ -17,15 +17,15 @@ STAGE1 = {
 STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
     "rg": {"w": 0.35, "l": 59, "series": 2},
-    "pair": {"w": 96, "l": 0.15, "nf": 8},
-    "rs": {"w": 4, "l": 16, "series": 2},
-    "rt": {"w": 8, "l": 13.3, "parallel": 2},
-    "rd": {"w": 2, "l": 50, "series": 2},
+    "pair": {"w": 160, "l": 0.25, "nf": 8},
+    "rs": {"w": 4, "l": 34, "series": 2},
+    "rt": {"w": 16, "l": 16.6, "parallel": 2},
+    "rd": {"w": 2, "l": 14.6},                # each half, outp and outn to vrep
     "bleed": {"w": 600, "l": 0.25, "nf": 20},
-    "rb": {"w": 4, "l": 5.5, "series": 1},
-    "load": {"w": 20, "l": 0.15, "nf": 4},
-    "load_rg": {"w": 2, "l": 1.6},
-    "load_ca": {"w": 10, "l": 10},
+    "rb": {"w": 8, "l": 16.6, "series": 1},
+    "load": {"w": 16, "l": 0.15, "nf": 4},
+    "load_rg": {"w": 1.6, "l": 1.6},
+    "load_ca": {"w": 9, "l": 9},
 }
 
 # KIT LAYERS
@@ -517,8 +517,8 @@ def stage2():
     pair, rs, rt = sizes["pair"], sizes["rs"], sizes["rt"]
     bleed, rb, load = sizes["bleed"], sizes["rb"], sizes["load"]
     load_rg, load_ca = sizes["load_rg"], sizes["load_ca"]
-    if rg["series"] != 2 or rd["series"] != 2 or rs["series"] != 2 or rt["parallel"] != 2:
-        raise ValueError("stage 2 draws RG, RD and RS as two series segments and RT as two parallel ones")
+    if rg["series"] != 2 or rs["series"] != 2 or rt["parallel"] != 2:
+        raise ValueError("stage 2 draws RG and RS as two series segments and RT as two parallel ones")
     if pair["nf"] % 2 or bleed["nf"] % 2:
         raise ValueError("stage 2 devices need an even nf")
     halves = {-1: {"x1": "x1p", "g2": "g2p", "s": "sp", "out": "outn", "bs": "bsn", "gate": "gaten"},
@@ -526,15 +526,18 @@ def stage2():
 
     # COUPLING CAPACITORS, GATE AND OUTPUT RESISTORS
     rg_l = rg["l"] / 2
-    rd_l = rd["l"] / 2
+    rd_l = rd["l"]
     rg_u = [0.8, 2.1]                 # inner and outer RG segment centres
     rd_u = (3.3, 3.3 + rd["w"])
     plate_u = rd_u[1] + 1.0
     rg_body = 2.6
-    rd_body = 4.0
-    d.box(RPM, -rg_u[1] - rg["w"] / 2 - 0.46, rg_body - HIGH_HEAD - 0.2, rg_u[1] + rg["w"] / 2 + 0.46, rg_body + rg_l + HIGH_HEAD + 0.2)
     plate_top = cc["l"]
-    mid_y = rd_body - RES_HEAD - 0.25
+    mid_y = 4.0 - RES_HEAD - 0.25
+
+    # RD hangs from the top of the plates so that the output straps stay short and
+    # the long columns beside RG carry vrep, a common-mode node, rather than the outputs.
+    rd_body = max(4.0, plate_top - 1.0 - RES_HEAD - rd_l)
+    d.box(RPM, -rg_u[1] - rg["w"] / 2 - 0.46, rg_body - HIGH_HEAD - 0.2, rg_u[1] + rg["w"] / 2 + 0.46, rg_body + rg_l + HIGH_HEAD + 0.2)
     for sign, net in halves.items():
         heads = {}
         for k, u in enumerate(rg_u):
@@ -550,8 +553,8 @@ def stage2():
         d.box(M3, x0, (low0 + low1) / 2 - 0.4, x1, (low0 + low1) / 2 + 0.4)
         wiring.trunks.append((net["g2"], x0, (low0 + low1) / 2 - 0.4, x1, (low0 + low1) / 2 + 0.4))
         x0, _ = span(sign, rd_u[0], rd_u[1])
-        bottom, top = res_generic(d, wiring, x0, rd_body, rd["w"], rd_l, "rdmid", net["out"])
-        wiring.column("rdmid", x0 + rd["w"] / 2, mid_y - 0.3, bottom[2], 1.0)
+        bottom, top = res_generic(d, wiring, x0, rd_body, rd["w"], rd_l, "vrep", net["out"])
+        wiring.column("vrep", x0 + rd["w"] / 2, mid_y - 0.3, bottom[2], 1.0)
         out_column = (x0 + rd["w"] / 2, top[1])
         x0, _ = span(sign, plate_u, plate_u + cc["w"])
         mim(d, x0, 0, cc["w"], cc["l"])
@@ -559,7 +562,8 @@ def stage2():
         net["rd_column"] = out_column
     d.box(M1, -rg_u[0] - 0.125, heads[0][0][0], rg_u[0] + 0.125, heads[0][0][1])
     d.label("m1", "vg2", -0.3, heads[0][0][0], 0.3, heads[0][0][1])
-    wiring.row("rdmid", -rd_u[1], rd_u[1], mid_y, 0.6)
+    wiring.row("vrep", -rd_u[1], rd_u[1], mid_y, 0.6)
+    d.label("m2", "vrep", -0.5, mid_y - 0.3, 0.5, mid_y + 0.3)
 
     # PAIR BAND TRACKS
     base = plate_top + 0.2 + 0.6
@@ -704,7 +708,9 @@ def stage2():
         wiring.column(net["out"], xc, h0, h1, 1.0)
         wiring.column(net["gate"], xc, t0, sum(gate_y) / 2 + 0.15, 1.0)
         x0, _ = span(sign, outer_u + 0.6, outer_u + 0.6 + rb["w"])
-        rb_body = mb["y1"] - rb["l"] - 3.0
+        rb_body = load_y + load_w + 1.6
+        if rb_body + rb["l"] + RES_HEAD > mb["y1"] - 0.4:
+            raise ValueError("RB is too long for the bleed's height beside the well")
         bottom, top_head = res_generic(d, wiring, x0, rb_body, rb["w"], rb["l"], net["bs"], "vdd")
         wiring.column(net["bs"], x0 + rb["w"] / 2, bottom[1], bottom[2], 1.0)
         j0, j1 = span(sign, ring_u1, outer_u + 1.0)
@@ -740,7 +746,7 @@ def stage2():
     d.label("m1", "vdd", left[0], left[3] - 0.41, left[0] + 1.0, left[3])
 
     # SUBSTRATE RING
-    outer = ring(d, -half, -1.0, half, right[3] + 0.8, "p")
+    outer = ring(d, -half, -1.0, half, max(right[3], pair_top) + 0.8, "p")
     for x in (-half - 0.205, half + 0.205):
         wiring.column("vss", x, outer[1], outer[3], 0.41, draw=False)
     d.label("m1", "vss", outer[0], outer[1], outer[0] + 1.0, outer[1] + 0.41)
