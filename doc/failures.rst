@@ -219,3 +219,24 @@ Rows on a stage alone with schematic neighbours
   stages with their GDS, and the benches include ``cells/vg_bias.spice``
   themselves, so vg_bias stays schematic there. signoff notes the bias
   block's 42 devices as kit devices in no layout.
+
+Substrate ring across the stage-1 resistor group
+  After the sizes changed, the first stage-1 extraction shorted inp, inn and
+  vss. The ring's half width was taken from the tail and the bleeds only, and
+  with the smaller bleeds it fell inside the RL and Rf group (26.5 um wide)
+  and under the metal1 pads of the wider pair's gate trunks. Fix: the half
+  width also covers the resistor group and the inp and inn trunks, each with
+  0.7 um to spare.
+
+Substrate ring across the stage-2 pair
+  With 20 um fingers the stage-2 pair rises about 11 um above the n-wells,
+  and the ring, still drawn from the top of the wells, crossed the upper row.
+  LVS found outp and outn shorted to vss. Fix: the ring's top follows
+  whichever is higher, the wells or the pair's upper gate contacts.
+
+Long RB on the inductor gate
+  RB grew from 5.5 um to 16.6 um, and placed from the top of the bleed its
+  lower head reached down onto the inductor's gate row, which joined bsp to
+  the gate net. Fix: RB stands 1.6 um above the load row, so its lower head
+  lands on the bs bus, and the script stops if RB would then pass the top of
+  the bleed.
