@@ -33,7 +33,7 @@ XMdref nbd nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8
 * because at L = 0.15 a diode at VDS = VGS runs 15% more current.
 XMgsrc vg2 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=67.5 L=0.5 nf=5 ad=11.745 as=11.745 pd=82.74 ps=82.74 $ 312.5 uA for 1/8 of a stage-2 half, 8% over the pb1 ratio for its 0.75 V of VSD
 XRgshift vg2 gendrain sky130_fd_pr__res_generic_po w=1 l=27.6
-XMgrep gendrain vg2 gensrc vss sky130_fd_pr__nfet_01v8 W=20 L=0.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one finger of the stage-2 NMOS
+XMgrep gendrain vg2 gensrc vss sky130_fd_pr__nfet_01v8 W=20 L=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the stage-2 NMOS
 XRgen1 gensrc gentap1 sky130_fd_pr__res_generic_po w=16 l=16.6
 XRgen2 gentap1 gentap2 sky130_fd_pr__res_generic_po w=16 l=16.6
 XRgen3 gentap2 gentap3 sky130_fd_pr__res_generic_po w=16 l=16.6
@@ -47,7 +47,7 @@ XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=16 l=16.6
 * Half of a stage-2 half, with the stage's finger width in every device. A
 * 2.5 um load falls in another model bin. The stage's RD returns its midpoint
 * here, so the stage's own current errors are corrected by the loop too.
-XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=16 l=16.6
 XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=16 l=16.6
 XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -1,8 +1,11 @@
 .subckt vg_stage1 inp inn x1p x1n nb1 pb1 vdd vss
 
 * PAIR
-xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=30 ad=73.95 as=78.88 pd=517.4 ps=551.9 $ 5 mA at gm/ID 13.5, wider than the fT gm/ID peak for the noise figure; L 0.25 for gm/gds 35
-xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=30 ad=73.95 as=78.88 pd=517.4 ps=551.9
+* Poly is 48 ohm a square with no silicide, so 17 um fingers fed from one end
+* put 36 ohm in series with each input and cost 1.2 dB of noise figure. The
+* fingers are 8.5 um, contacted at both ends, for about 2 ohm.
+xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=60 ad=73.95 as=76.415 pd=527.4 ps=544.98 $ 5 mA at gm/ID 13.5, wider than the fT gm/ID peak for the noise figure; L 0.25 for gm/gds 35
+xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=60 ad=73.95 as=76.415 pd=527.4 ps=544.98
 
 * TAIL
 xmt tail nb1 vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ 100 units of the nb1 reference, 10 mA for the noise figure

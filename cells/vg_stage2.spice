@@ -7,8 +7,8 @@ xrg1 vg2 g2p vss sky130_fd_pr__res_high_po w=0.35 l=59 $ RG 60 kohm
 xrg2 vg2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=59
 
 * PAIR
-xm3 outn g2p sp vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=8 ad=23.2 as=29 pd=163.5 ps=204.4 $ 2.6 mA at gm/ID 10.3, the fT gm/ID peak; L 0.25 so that its ro no longer sets the gain
-xm4 outp g2n sn vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=8 ad=23.2 as=29 pd=163.5 ps=204.4
+xm3 outn g2p sp vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 2.6 mA at gm/ID 10.3, the fT gm/ID peak; L 0.25 so that its ro no longer sets the gain; 10 um fingers gated from both ends
+xm4 outp g2n sn vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xrs sp sn sky130_fd_pr__res_generic_po w=4 l=34 $ RS 400 ohm, with RT 40 ohm of degeneration a side
 
 * SOURCE RESISTORS
