@@ -1,7 +1,7 @@
 .subckt vg_stage1 inp inn x1p x1n nb1 pb1 vdd vss
 
 * PAIR
-* Poly is 48 ohm a square with no silicide, so 17 um fingers fed from one end
+* Gate poly is 48 ohm a square, so 17 um fingers fed from one end would
 * put 36 ohm in series with each input and cost 1.2 dB of noise figure. The
 * fingers are 8.5 um, contacted at both ends, for about 2 ohm.
 xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=510 l=0.25 nf=60 ad=73.95 as=76.415 pd=527.4 ps=544.98 $ 5 mA at gm/ID 13.5, wider than the fT gm/ID peak for the noise figure; L 0.25 for gm/gds 35
