@@ -34,6 +34,15 @@ def test_groups_take_device_totals_only():
     assert sum(shares.values()) == pytest.approx(19 / 25)
 
 
+def test_extracted_devices_fall_to_their_stage():
+    shares = group_shares(4.0, {"xc.xs1.x9": 1.0, "xc.xs1.xrf1": 1.0, "xc.xs2.x14": 1.0, "xc.xb.xmin": 1.0})
+    assert shares["stage 1"] == pytest.approx(0.25)
+    assert shares["Rf"] == pytest.approx(0.25)
+    assert shares["stage 2"] == pytest.approx(0.25)
+    assert shares["bias"] == pytest.approx(0.25)
+    assert shares["other"] == 0
+
+
 def test_device_paths():
     assert device_path("onoise.m.xdut.xs1.xm2.msky130_fd_pr__nfet_01v8") == "xs1.xm2"
     assert device_path("onoise_r.xdut.xs1.xrl1.rsky130_fd_pr__res_generic_po") == "xs1.xrl1"

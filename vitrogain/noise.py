@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 # GROUPS
-# Each pattern is matched against the instance path of a noise source.
+# Each pattern is matched against the instance path of a noise source, and the
+# first match wins. A drawn stage's extracted devices are renumbered, so they
+# fall through to the stage's own catch-all group.
 GROUPS = (
     ("source", r"^r[sn]$|^rs[pn]$"),
     ("Rf", r"xs1\.xrf"),
@@ -16,6 +18,7 @@ GROUPS = (
     ("RL", r"xs1\.xrl"),
     ("bleed", r"xs1\.xmb"),
     ("tail", r"xs1\.xmt"),
+    ("stage 1", r"xs1\."),
     ("Rg", r"xs2\.xl[12]\.xrg"),
     ("stage 2", r"xs2\."),
     ("bias", r"xb\."),
