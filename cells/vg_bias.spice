@@ -4,21 +4,25 @@
 XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, well above threshold so that dVGS grows with temperature
 
 * GAIN-TRACKING REFERENCE
-* Forty input-diode units over Rw run at about dVGS/Rw, so pb1 and nb1 rise
-* with temperature and fall with the poly corner. That holds gm R in the first
-* stage, whose gain would otherwise spread with the gm of a fixed current.
-XMw pb1 ibias wsrc vss sky130_fd_pr__nfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 50 uA at tt
-XRw wsrc vss vss sky130_fd_pr__res_high_po w=1 l=20
-XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
-XMnsrc nbref pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Forty units of a dense PMOS diode over Rw run at about dVSG/Rw, so nb1
+* and pb1 rise with temperature and fall with the poly corner. That holds
+* gm R in the first stage, whose gain would otherwise spread with the gm of a
+* fixed current. The cell is PMOS so that its drain sits on an NMOS diode,
+* because a PMOS diode at ss and -40 C left the NMOS cell under 0.1 V.
+XMwsink wref ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, copy of the input diode
+XMwref wref wref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA/um, well above threshold so that dVSG grows with temperature
+XMw nbref wref wsrc vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 50 uA at tt
+XRw vdd wsrc vss sky130_fd_pr__res_high_po w=1.41 l=33.5
 XMnref nbref nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit (10 uA/um)
+XMpsrc pb1 nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
 
 * NB1 FILTER
 * 10 kohm and the stage-1 tail gates (about 3 pF) filter the reference's noise.
 XRnb1 nbref nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * FIXED PMOS REFERENCE
-* The detector keeps a plain copy of ibias, so that its square-law bias does not move with the gain-tracking current.
+* The detector and the OTA keep a plain copy of ibias, so that their bias does not move with the gain-tracking current.
 XMpsink pbu ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, copy of the input diode
 XMpuref pbu pbu vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -51,7 +55,7 @@ XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=8 ad=11.6 as=14
 XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=16 l=16.6
 XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=16 l=16.6
 XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.8 l=1.6 $ twice the stage's Rg
+XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.69 l=1.31 $ twice the stage's Rg
 XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed
 XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=8 l=16.6
@@ -61,17 +65,17 @@ XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=16.6
 * Both strings are three equal units. The reference string gives VOCM = VDD/3
 * at its lower tap. The sense string ends in its own lower unit, so at lock the
 * current it draws from vrep is zero and the replica carries no extra load.
-XRref1 vdd refmid vss sky130_fd_pr__res_high_po w=2 l=300
-XRref2 refmid vocm vss sky130_fd_pr__res_high_po w=2 l=300
-XRref3 vocm vss vss sky130_fd_pr__res_high_po w=2 l=300
-XRsns1 vdd snsmid vss sky130_fd_pr__res_high_po w=2 l=300
-XRsns2 snsmid vsns vss sky130_fd_pr__res_high_po w=2 l=300
-XRsns3 vsns vss vss sky130_fd_pr__res_high_po w=2 l=300
+XRref1 vdd refmid vss sky130_fd_pr__res_high_po w=1.41 l=212
+XRref2 refmid vocm vss sky130_fd_pr__res_high_po w=1.41 l=212
+XRref3 vocm vss vss sky130_fd_pr__res_high_po w=1.41 l=212
+XRsns1 vdd snsmid vss sky130_fd_pr__res_high_po w=1.41 l=212
+XRsns2 snsmid vsns vss sky130_fd_pr__res_high_po w=1.41 l=212
+XRsns3 vsns vss vss sky130_fd_pr__res_high_po w=1.41 l=212
 
 * OTA
 * Current-mirror OTA, so pbl swings from near vss to near vdd. The bleed gate
 * spans 0.3 V (ss, -40 C) to 0.65 V (ff).
-XMotail otatail ibias vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 20 uA, copy of the input diode
+XMotail otatail nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, copy of the nbd unit, whose low density leaves it 0.2 V above VDsat
 XMoref otaref refmid otatail vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMosns otasns snsmid otatail vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMoldref otaref otaref vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and long for low VSG and low offset
