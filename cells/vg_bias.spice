@@ -12,7 +12,7 @@ XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 XMwsink wref ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, copy of the input diode
 XMwref wref wref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA/um, well above threshold so that dVSG grows with temperature
 XMw nbref wref wsrc vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 50 uA at tt
-XRw vdd wsrc vss sky130_fd_pr__res_high_po w=1.41 l=33.5
+XRw vdd wsrc vss sky130_fd_pr__res_high_po w=1.41 l=34.3
 XMnref nbref nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit (10 uA/um)
 XMpsrc pb1 nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
@@ -58,8 +58,8 @@ XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=
 XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.69 l=1.31 $ twice the stage's Rg
 XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed
-XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=8 l=16.6
-XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=16.6
+XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=8 l=24.9
+XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=24.9
 
 * SENSE AND REFERENCE DIVIDERS
 * Both strings are three equal units. The reference string gives VOCM = VDD/3

@@ -2,22 +2,22 @@
 
 * PAIR
 * Gate poly is 48 ohm a square, so 17 um fingers fed from one end would
-* put 36 ohm in series with each input and cost 1.2 dB of noise figure. The
-* fingers are 8.5 um, contacted at both ends, for about 2 ohm.
-xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5 $ 5 mA at gm/ID 13.5, wider than the fT gm/ID peak for the noise figure; L 0.25 for gm/gds 35
+* put 30 ohm in series with each input and cost 1 dB of noise figure. The
+* fingers are 8.5 um, contacted at both ends, for about 2.5 ohm.
+xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5 $ 5 mA at gm/ID 12.2, where fT gm/ID is within 2% of its peak; L 0.25 for gm/gds 35
 xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5
 
 * TAIL
 xmt tail nb1 vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ 100 units of the nb1 reference, 10 mA for the noise figure
 
 * LOADS AND BLEEDS
-xrl1 vdd x1n sky130_fd_pr__res_generic_po w=6 l=18 $ RL 125 ohm, its 0.45 V drop keeps the tail out of triode at ss and cold
-xrl2 vdd x1p sky130_fd_pr__res_generic_po w=6 l=18
-xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=390 l=0.5 nf=26 ad=56.55 as=60.9 pd=397.54 ps=428.12 $ 1.4 mA bleed; 10% over the pb1 ratio for its 0.45 V of VSD
-xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=390 l=0.5 nf=26 ad=56.55 as=60.9 pd=397.54 ps=428.12
+xrl1 vdd x1n sky130_fd_pr__res_generic_po w=6 l=19.3 $ RL 155 ohm, its 0.45 V drop keeps the tail out of triode at ss and cold
+xrl2 vdd x1p sky130_fd_pr__res_generic_po w=6 l=19.3
+xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7 $ 2.1 mA bleed; 10% over the pb1 ratio for its 0.45 V of VSD
+xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7
 
 * FEEDBACK
-xrf1 x1n inp sky130_fd_pr__res_generic_po w=4 l=25 $ Rf 300 ohm for 50 ohm per side with gm1 Reff near 7
-xrf2 x1p inn sky130_fd_pr__res_generic_po w=4 l=25
+xrf1 x1n inp sky130_fd_pr__res_generic_po w=4 l=26.2 $ Rf 314 ohm for 50 ohm per side with gm1 Reff near 8
+xrf2 x1p inn sky130_fd_pr__res_generic_po w=4 l=26.2
 
 .ends vg_stage1
