@@ -1,9 +1,9 @@
 .subckt vg_stage1 inp inn x1p x1n nb1 pb1 vdd vss
 
 * PAIR
-* Gate poly is 48 ohm a square, so 17 um fingers fed from one end would
-* put 30 ohm in series with each input and cost 1 dB of noise figure. The
-* fingers are 8.5 um, contacted at both ends, for about 2.5 ohm.
+* Gate poly is 48 ohm a square, so 17 um fingers fed from one end would put
+* about 45 ohm in series with each input, over 1 dB of noise figure. The
+* fingers are 8.5 um, contacted at both ends, for about 3 ohm.
 xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5 $ 5 mA at gm/ID 12.2, where fT gm/ID is within 2% of its peak; L 0.25 for gm/gds 35
 xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5
 
