@@ -8,7 +8,7 @@ import gdstk
 # A MOS is w, l and nf as in the netlist. A resistor is w and l as in the netlist,
 # drawn as "parallel" segments of w/parallel or "series" segments of l/series.
 STAGE1 = {
-    "pair": {"w": 510, "l": 0.25, "nf": 30},
+    "pair": {"w": 510, "l": 0.25, "nf": 60},
     "tail": {"w": 1000, "l": 0.5, "nf": 50},
     "bleed": {"w": 300, "l": 0.5, "nf": 20},
     "rl": {"w": 6, "l": 15.5, "parallel": 2},
@@ -17,7 +17,7 @@ STAGE1 = {
 STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
     "rg": {"w": 0.35, "l": 59, "series": 2},
-    "pair": {"w": 160, "l": 0.25, "nf": 8},
+    "pair": {"w": 160, "l": 0.25, "nf": 16},
     "rs": {"w": 4, "l": 34, "series": 2},
     "rt": {"w": 16, "l": 16.6, "parallel": 2},
     "rd": {"w": 2, "l": 14.6},                # each half, outp and outn to vrep
@@ -157,7 +157,7 @@ class Wiring:
 # MOS FINGER ROW
 def mos(d, wiring, x0, y0, kind, l, w, gates, strips, sides):
     """One diffusion with vertical fingers. gates[i] is a net, or None for a dummy tied to
-    its outer strip; sides[i] says where that finger's gate bar lies ("top" or "bottom")."""
+    its outer strip; sides[i] says where that finger's gate bar lies ("top", "bottom" or "both")."""
     count = len(gates)
     pitch = l + CONTACT + 2 * GATE_GAP
     strip_x = [x0 + DIFF_END + CONTACT / 2 + k * pitch for k in range(count + 1)]
@@ -178,6 +178,7 @@ def mos(d, wiring, x0, y0, kind, l, w, gates, strips, sides):
     # fingers and gate bars
     finger_x = [x + CONTACT / 2 + GATE_GAP for x in strip_x[:-1]]
     buses = {}
+    pads = {"top": [], "bottom": []}
     index = 0
     while index < count:
         if gates[index] is None:
@@ -195,40 +196,44 @@ def mos(d, wiring, x0, y0, kind, l, w, gates, strips, sides):
         end = index
         while end + 1 < count and gates[end + 1] == gates[index] and sides[end + 1] == sides[index]:
             end += 1
-        side = sides[index]
-        b0, b1 = bar[side]
+        ends = ("top", "bottom") if sides[index] == "both" else (sides[index],)
         for k in range(index, end + 1):
             fx = finger_x[k]
-            if side == "top":
-                d.box(POLY, fx, y0 - 0.13, fx + l, b1)
-            else:
-                d.box(POLY, fx, b0, fx + l, y1 + 0.13)
-        bx0, bx1 = finger_x[index], finger_x[end] + l
-        if bx1 - bx0 < CONTACT + 0.1:
-            middle = (bx0 + bx1) / 2
-            bx0, bx1 = middle - CONTACT / 2 - 0.05, middle + CONTACT / 2 + 0.05
-        d.box(POLY, bx0, b0, bx1, b1)
-        c0, c1 = contact_row[side]
-        count_x = int((bx1 - bx0 - 0.1 - CONTACT) / 0.34 + 1e-6) + 1
-        start = snap((bx0 + bx1 - (count_x - 1) * 0.34 - CONTACT) / 2)
-        for k in range(count_x):
-            d.box(LICON, start + k * 0.34, c0, start + k * 0.34 + CONTACT, c1)
-        lx0, lx1 = start - 0.085, start + (count_x - 1) * 0.34 + CONTACT + 0.085
-        d.box(LI, lx0, c0, lx1, c1)
-        d.cuts(MCON, lx0, c0, lx1, c1, CONTACT, 0.19, 0.0)
-        net, extent = gates[index], buses.get(side)
-        if extent and extent[0] != net:
-            raise ValueError(f"two gate nets on the {side} side of one row")
-        buses[side] = (net, min(lx0, extent[1]) if extent else lx0, max(lx1, extent[2]) if extent else lx1)
+            f0 = bar["bottom"][0] if "bottom" in ends else y0 - 0.13
+            f1 = bar["top"][1] if "top" in ends else y1 + 0.13
+            d.box(POLY, fx, f0, fx + l, f1)
+        net = gates[index]
+        for side in ends:
+            b0, b1 = bar[side]
+            bx0, bx1 = finger_x[index], finger_x[end] + l
+            if bx1 - bx0 < CONTACT + 0.1:
+                middle = (bx0 + bx1) / 2
+                bx0, bx1 = middle - CONTACT / 2 - 0.05, middle + CONTACT / 2 + 0.05
+            d.box(POLY, bx0, b0, bx1, b1)
+            c0, c1 = contact_row[side]
+            count_x = int((bx1 - bx0 - 0.1 - CONTACT) / 0.34 + 1e-6) + 1
+            start = snap((bx0 + bx1 - (count_x - 1) * 0.34 - CONTACT) / 2)
+            for k in range(count_x):
+                d.box(LICON, start + k * 0.34, c0, start + k * 0.34 + CONTACT, c1)
+            lx0, lx1 = start - 0.085, start + (count_x - 1) * 0.34 + CONTACT + 0.085
+            d.box(LI, lx0, c0, lx1, c1)
+            d.cuts(MCON, lx0, c0, lx1, c1, CONTACT, 0.19, 0.0)
+            pads[side].append((net, lx0, lx1))
+            if len(ends) == 1:
+                extent = buses.get(side)
+                if extent and extent[0] != net:
+                    raise ValueError(f"two gate nets on the {side} side of one row")
+                buses[side] = (net, min(lx0, extent[1]) if extent else lx0, max(lx1, extent[2]) if extent else lx1)
         index = end + 1
 
     # contact implant over every gate bar row, one piece across the row
     for side in ("top", "bottom"):
-        if side in buses or (side == "top" and None in gates):
+        if pads[side] or (side == "top" and None in gates):
             c0, c1 = contact_row[side]
             d.box(NPC, x0, c0 - 0.1, x1, c1 + 0.1)
     gate_y = {side: (contact_row[side][0] - 0.06, contact_row[side][1] + 0.06) for side in bar}
-    return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "strips": strip_x, "buses": buses, "gate_y": gate_y}
+    return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "strips": strip_x, "buses": buses, "pads": pads,
+            "gate_y": gate_y}
 
 
 def gate_bus(d, row, side, x0, x1):
@@ -236,6 +241,30 @@ def gate_bus(d, row, side, x0, x1):
     g0, g1 = row["gate_y"][side]
     d.box(M1, x0, g0, x1, g1)
     return g0, g1
+
+
+# GATES FED FROM BOTH ENDS
+TRACK = 0.4          # metal2 gate track, tall enough for a via2 onto its trunk
+TRACK_GAP = 0.2
+GATE_REACH = BAR_GAP + BAR + 2 * TRACK + TRACK_GAP    # diffusion edge to the outer edge of the far track
+PAIR_GAP = 2 * GATE_REACH + TRACK_GAP
+
+
+def gate_tracks(wiring, row, order, reach):
+    """Two metal2 tracks beyond each gate bar row, order[side] giving the nearer net first.
+    Every bar's metal1 pad runs out over the nearer track to its own net's track."""
+    for side, nets in order.items():
+        sign = 1 if side == "top" else -1
+        edge = row["y1"] if side == "top" else row["y0"]
+        spans = {}
+        for k, net in enumerate(nets):
+            t0 = edge + sign * (BAR_GAP + BAR + k * (TRACK + TRACK_GAP))
+            spans[net] = t0 + sign * TRACK
+            wiring.row(net, min(row["x0"], reach[net]), max(row["x1"], reach[net]), t0 + sign * TRACK / 2, TRACK)
+        g0, g1 = row["gate_y"][side]
+        for net, x0, x1 in row["pads"][side]:
+            wiring.column(net, (x0 + x1) / 2, g0 if side == "top" else g1, spans[net], x1 - x0)
+    return row["y0"] - GATE_REACH, row["y1"] + GATE_REACH
 
 
 def pair_pattern(units, first):
@@ -370,15 +399,20 @@ def buses(wiring, row, nets, spans):
 
 
 # STAGE 1
+PAIR_ROWS = ("b", "a", "a", "b")    # first unit of each pair row, bottom up
+
+
 def stage1():
     d = Drawing("vg_stage1")
     wiring = Wiring(d)
     pair, tail, bleed = STAGE1["pair"], STAGE1["tail"], STAGE1["bleed"]
-    for device in (pair, bleed, tail):
+    for device in (bleed, tail):
         if device["nf"] % 2:
-            raise ValueError("stage 1 devices need an even nf: two rows of two-finger units")
+            raise ValueError("stage 1 bleeds and tail need an even nf: two rows of two-finger units")
+    if pair["nf"] % len(PAIR_ROWS):
+        raise ValueError(f"the stage-1 pair needs an nf that splits into {len(PAIR_ROWS)} rows of two-finger units")
     trunk_width = 1.0
-    x1n_trunk = row_width(pair["l"], pair["nf"] + 2) / 2 + 1.4
+    x1n_trunk = row_width(pair["l"], 2 * (pair["nf"] // len(PAIR_ROWS)) + 2) / 2 + 1.4
     inp_trunk = x1n_trunk + 1.5
     bleed_units = bleed["nf"] // 2
     bleed_width = row_width(bleed["l"], bleed_units * 2 + 2)
@@ -402,29 +436,28 @@ def stage1():
     n0, n1 = channel(d, low, high, True)
     d.label("m1", "nb1", low["x0"], n0, low["x0"] + 1.0, n1)
 
-    # INPUT PAIR, TWO ROWS IN A B B A ORDER
+    # INPUT PAIR, FOUR ROWS IN A B B A ORDER
+    # The outer rows start with B and the inner rows with A, so both devices
+    # have their centroid at the middle of the block in x and in y.
     pair_w = pair["w"] / pair["nf"]
-    units = pair["nf"] // 2
+    units = pair["nf"] // len(PAIR_ROWS)
     width = row_width(pair["l"], units * 2 + 2)
     drain, gate = {"a": "x1n", "b": "x1p"}, {"a": "inp", "b": "inn"}
     rows = []
-    y = high["y1"] + 1.6
-    for first in ("b", "a"):
+    y = high["y1"] + BAR_GAP + BAR + 0.3 + GATE_REACH
+    for first in PAIR_ROWS:
         gates, strips = unit_row(pair_pattern(units, first), gate, drain, "tail")
-        sides = ["bottom" if g == "inn" else "top" for g in gates]
-        rows.append(mos(d, wiring, -width / 2, y, "n", pair["l"], pair_w, gates, strips, sides))
-        y += pair_w + ROW_GAP
-    channel(d, rows[0], rows[1], False)
+        rows.append(mos(d, wiring, -width / 2, y, "n", pair["l"], pair_w, gates, strips, ["both"] * len(gates)))
+        y += pair_w + PAIR_GAP
+    order = {"top": ("inp", "inn"), "bottom": ("inn", "inp")}
+    extents = [gate_tracks(wiring, row, order, {"inp": -inp_trunk - 0.5, "inn": inp_trunk + 0.5}) for row in rows]
+    pair_top = extents[-1][1]
     for row in rows:
-        for side, net, x in (("top", "inp", -inp_trunk), ("bottom", "inn", inp_trunk)):
-            g0, g1 = gate_bus(d, row, side, min(x, row["x0"]), max(x, row["x1"]))
-            d.stack(x - 0.5, g0 - 0.1, x + 0.5, g1 + 0.1, "m1", "m3")
         buses(wiring, row, ["x1n", "tail", "x1p"], {"x1n": [-x1n_trunk - 0.5], "x1p": [x1n_trunk + 0.5]})
     for row in (low, high):
         buses(wiring, row, ["vss", "tail"], {"vss": [-half - 0.41, half + 0.41]})
     for x in (-3.5, 0, 3.5):
-        wiring.trunk("tail", x, low["y0"], rows[1]["y1"], 1.2)
-    pair_top = rows[1]["gate_y"]["top"][1]
+        wiring.trunk("tail", x, low["y0"], rows[-1]["y1"], 1.2)
 
     # LOAD AND FEEDBACK RESISTORS, ONE MIRRORED GROUP
     ends = {"rf1": ("inp", "x1n"), "rl1": ("x1n", "vdd"), "rl2": ("x1p", "vdd"), "rf2": ("inn", "x1p")}
@@ -461,8 +494,8 @@ def stage1():
         reach = [c[1] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
         reach += [c[3] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
         wiring.row(net, min(reach + [spans[net] - 0.5]), max(reach + [spans[net] + 0.5]), y, track)
-    inp_low = rows[0]["gate_y"]["top"][0] - 0.1
-    inn_low = rows[0]["gate_y"]["bottom"][0] - 0.1
+    inp_low = extents[0][0]
+    inn_low = inp_low + TRACK + TRACK_GAP
     wiring.trunk("inp", -inp_trunk, inp_low, body - RES_HEAD - 0.4, trunk_width)
     wiring.trunk("inn", inp_trunk, inn_low, body - RES_HEAD - 0.4, trunk_width)
     d.label("m3", "inp", -inp_trunk - 0.5, inp_low, -inp_trunk + 0.5, inp_low + 1.0)
@@ -575,7 +608,7 @@ def stage2():
     gate, drain, source = {"a": "g2p", "b": "g2n"}, {"a": "outn", "b": "outp"}, {"a": "sp", "b": "sn"}
     island_gap = 0.4
     rows = []
-    y = base + 3.9
+    y = track_y["pbl"] + 0.145 + TRACK_GAP + GATE_REACH
     for first in ("a", "b"):
         pattern = pair_pattern(units, first)
         islands = []
@@ -596,15 +629,16 @@ def stage2():
                 gates, strips = gates[1:], strips[1:]
             if k < len(islands) - 1:
                 gates, strips = gates[:-1], strips[:-1]
-            sides = ["top" if g == "g2p" else "bottom" for g in gates]
-            parts.append(mos(d, wiring, x, y, "n", pair["l"], pair_w, gates, strips, sides))
+            parts.append(mos(d, wiring, x, y, "n", pair["l"], pair_w, gates, strips, ["both"] * len(gates)))
             x += widths[k] + island_gap
-        row = {"x0": parts[0]["x0"], "x1": parts[-1]["x1"], "y0": y, "y1": y + pair_w, "gate_y": parts[0]["gate_y"]}
+        pads = {side: [pad for part in parts for pad in part["pads"][side]] for side in ("top", "bottom")}
+        row = {"x0": parts[0]["x0"], "x1": parts[-1]["x1"], "y0": y, "y1": y + pair_w, "gate_y": parts[0]["gate_y"],
+               "pads": pads}
         d.box(NSDM, row["x0"] - IMPLANT, y - IMPLANT, row["x1"] + IMPLANT, y + pair_w + IMPLANT)
-        d.box(NPC, row["x0"], row["gate_y"]["top"][0] - 0.04, row["x1"], row["gate_y"]["top"][1] + 0.04)
+        for g0, g1 in row["gate_y"].values():
+            d.box(NPC, row["x0"], g0 - 0.04, row["x1"], g1 + 0.04)
         rows.append(row)
-        y += pair_w + ROW_GAP
-    channel(d, rows[0], rows[1], False)
+        y += pair_w + PAIR_GAP
 
     # substrate taps beside the pair, in local interconnect under the gate wiring
     for sign in (-1, 1):
@@ -615,15 +649,12 @@ def stage2():
         d.box(LI, x0, y0, x1, y1)
         d.cuts(LICON, x0, y0, x1, y1, CONTACT, 0.17, 0.12)
     trunk_u = max(row["x1"] for row in rows) + 1.07
-    for row in rows:
-        for side, net, sign in (("top", "g2p", -1), ("bottom", "g2n", 1)):
-            x = sign * trunk_u
-            g0, g1 = gate_bus(d, row, side, min(x, row["x0"]), max(x, row["x1"]))
-            d.stack(x - 0.5, g0 - 0.1, x + 0.5, g1 + 0.1, "m1", "m3")
-    pair_top = rows[1]["gate_y"]["top"][1]
+    order = {"top": ("g2p", "g2n"), "bottom": ("g2n", "g2p")}
+    extents = [gate_tracks(wiring, row, order, {"g2p": -trunk_u - 0.5, "g2n": trunk_u + 0.5}) for row in rows]
+    pair_top = extents[-1][1]
     for sign, net in halves.items():
         x = sign * trunk_u
-        d.box(M3, x - 0.5, plate_top - 1.0, x + 0.5, pair_top + 0.1)
+        wiring.trunk(net["g2"], x, plate_top - 1.0, pair_top, 1.0)
         x0, x1 = span(sign, trunk_u - 0.5, plate_u + 1.0)
         d.box(M3, x0, plate_top - 1.0, x1, plate_top + 0.2)
 
