@@ -267,6 +267,14 @@ def gate_tracks(wiring, row, order, reach):
     return row["y0"] - GATE_REACH, row["y1"] + GATE_REACH
 
 
+def track_order(first, second, index):
+    """Gate track order of the row at index, nearer net first. Facing rows put the same net
+    on their far tracks, which keeps the two gate nets apart across a channel."""
+    if index % 2:
+        first, second = second, first
+    return {"bottom": (second, first), "top": (first, second)}
+
+
 def pair_pattern(units, first):
     """Units of two fingers about a drain, in A B B A order from 'first'."""
     other = {"a": "b", "b": "a"}
@@ -449,8 +457,8 @@ def stage1():
         gates, strips = unit_row(pair_pattern(units, first), gate, drain, "tail")
         rows.append(mos(d, wiring, -width / 2, y, "n", pair["l"], pair_w, gates, strips, ["both"] * len(gates)))
         y += pair_w + PAIR_GAP
-    order = {"top": ("inp", "inn"), "bottom": ("inn", "inp")}
-    extents = [gate_tracks(wiring, row, order, {"inp": -inp_trunk - 0.5, "inn": inp_trunk + 0.5}) for row in rows]
+    ends_x = {"inp": -inp_trunk - 0.5, "inn": inp_trunk + 0.5}
+    extents = [gate_tracks(wiring, row, track_order("inp", "inn", k), ends_x) for k, row in enumerate(rows)]
     pair_top = extents[-1][1]
     for row in rows:
         buses(wiring, row, ["x1n", "tail", "x1p"], {"x1n": [-x1n_trunk - 0.5], "x1p": [x1n_trunk + 0.5]})
@@ -649,8 +657,8 @@ def stage2():
         d.box(LI, x0, y0, x1, y1)
         d.cuts(LICON, x0, y0, x1, y1, CONTACT, 0.17, 0.12)
     trunk_u = max(row["x1"] for row in rows) + 1.07
-    order = {"top": ("g2p", "g2n"), "bottom": ("g2n", "g2p")}
-    extents = [gate_tracks(wiring, row, order, {"g2p": -trunk_u - 0.5, "g2n": trunk_u + 0.5}) for row in rows]
+    ends_x = {"g2p": -trunk_u - 0.5, "g2n": trunk_u + 0.5}
+    extents = [gate_tracks(wiring, row, track_order("g2p", "g2n", k), ends_x) for k, row in enumerate(rows)]
     pair_top = extents[-1][1]
     for sign, net in halves.items():
         x = sign * trunk_u
