@@ -21,11 +21,11 @@ Stage 1
 From the bottom up:
 
 - The tail is two rows of 25 fingers with one nb1 gate channel between them.
-- The input pair is two rows of two-finger units about a shared drain. The
-  units run A B B A in one row and B A A B in the other, with a dummy finger
-  at each end of each row. The A gates (inp) are contacted above each row and
-  the B gates (inn) below, so x1n and inp leave to the left and x1p and inn
-  to the right.
+- The input pair is four rows of 15 two-finger units about a shared drain,
+  with 8.5 um fingers. The units run B A A B in the two outer rows and
+  A B B A in the two inner rows, with a dummy finger at each end of each
+  row, so both devices have their centroid at the middle of the block. x1n
+  and inp leave to the left and x1p and inn to the right.
 - RL and Rf are one group of two parallel segments each, in the order
   dummy, Rf1, RL1, RL2, Rf2, Rf2, RL2, RL1, Rf1, dummy. Each resistor's two
   segments are mirror images about the axis.
@@ -45,16 +45,16 @@ output straps stay short, and their lower heads meet on a metal2 row across
 the axis that carries the port vrep. The long metal1 columns beside RG
 therefore carry vrep, a common-mode node, rather than the outputs.
 
-Above the plates the pair is two rows in A B B A order, and because its two
-halves have their own sources (sp, sn) each run of like units is its own
-diffusion. Its 20 um fingers make the pair the tallest part of the stage, and
-the substrate ring is drawn around its top. p+ tap strips beside the pair
-keep every finger within 15 um of a substrate tap. The RS and RT unit
-segments stand beside the pair, with a dummy at each outer end. Each half
-then has its bleed and active-inductor PMOS in one n-well, with the
-inductor's MIM over the bleed and its gate resistor and RB just outside the
-well. RB stands above the inductor's gate row, and its lower head lands on
-the bsp or bsn bus.
+Above the plates the pair is two rows of eight units in A B B A order, with
+10 um fingers. Because its two halves have their own sources (sp, sn), each
+run of like units is its own diffusion. The substrate ring's top follows
+whichever is higher, the n-wells or the pair's upper gate tracks. p+ tap
+strips beside the pair keep every finger within 15 um of a substrate tap.
+The RS and RT unit segments stand beside the pair, with a dummy at each
+outer end. Each half then has its bleed and active-inductor PMOS in one
+n-well, with the inductor's MIM over the bleed and its gate resistor and RB
+just outside the well. RB stands above the inductor's gate row, and its
+lower head lands on the bsp or bsn bus.
 
 =====  =====  =====================================
 Port   Layer  Place
@@ -70,33 +70,69 @@ vdd    met1   top left corner of the left n-well ring
 vss    met1   bottom left corner of the substrate ring
 =====  =====  =====================================
 
+Gate feeds
+----------
+
+Gate poly is 48.2 ohm a square in Magic's extraction rules, and neither the
+device models nor the capacitance-only extraction include it, so the pairs
+keep it small by drawing. Every finger of both pairs has a poly gate bar at
+its top and at its bottom. Each bar is cut per run of like units and
+contacted to its own metal1 pad, and beyond each bar row lie two metal2
+tracks, one for each gate net. A pad runs out to the track of its net,
+passing under the nearer track when that belongs to the other net. The
+nearer net alternates from row to row, so facing rows put the same net on
+their far tracks, and each row has one net nearer above it and the other
+nearer below it. The tracks end on the metal3 gate trunks (inp and g2p on
+the left, inn and g2n on the right).
+
+With a finger fed from both ends, its distributed gate resistance is
+R = Rsheet (W/L) / 12, where W is the finger width and L the gate length.
+
+=========  =============  =================  ==================
+Pair       Finger (um)    Per finger (ohm)   Per device (ohm)
+=========  =============  =================  ==================
+stage 1    8.5 x 0.25     137                2.3 (60 fingers)
+stage 2    10 x 0.25      161                10.0 (16 fingers)
+=========  =============  =================  ==================
+
+The poly contacts are not in these figures. They are 152 ohm each in the same
+rules, and a stage-1 device has 148 of them and a stage-2 device 38, which
+taken in parallel add about 1.0 ohm and 4.0 ohm.
+
 Areas and extraction
 --------------------
 
 The figures below come from ``signoff run signoff/vg_stage1.toml -j 3`` and
 ``signoff run signoff/vg_stage2.toml -j 3``, both run on the layout of
-commit d9c661c and both ending SIGNOFF PASS. The wiring capacitance is
+commit e1f934f and both ending SIGNOFF PASS. The wiring capacitance is
 signoff's pex figure (Magic, capacitance only), and the pairs are summed from
 the extracted netlist.
 
 =========  ===========  ==============  ============================================
 Cell       Area (um2)   Wiring (fF)     Largest pairs (fF)
 =========  ===========  ==============  ============================================
-vg_stage1  4367         744             tail to vss 118, tail to x1n 85, tail to x1p 85
-vg_stage2  10287        1109            vdd to vss 175, x1p to g2p 127, bsn to outn 108
+vg_stage1  4658         843             tail to vss 121, tail to x1n 96, tail to x1p 96
+vg_stage2  9396         1113            vdd to vss 179, x1p to g2p 127, bsn to outn 108
 =========  ===========  ==============  ============================================
 
-Together the stages take 14654 um2, within the 0.015 mm2 planned, and the Cc
+Together the stages take 14054 um2, within the 0.015 mm2 planned, and the Cc
 plates take 2980 um2 of it. The 127 fF from x1p to g2p lies in parallel
 with the 3 pF Cc, and the other half matches each of these pairs.
 
-Each row runs at the three corners of its configuration:
+The gate tracks add wiring between the two gate nets of each pair, 29 fF
+from inp to inn and 8.5 fF from g2p to g2n. In total inp carries 96 fF of
+wiring and inn 93 fF, and g2p 185 fF and g2n 183 fF. The gate feeds give
+both nets the same track lengths and contact counts, and we have not traced
+the remaining difference further.
+
+Each row runs at the three corners of its configuration, in the same two
+runs:
 
 ===========================  ==============  ========  ========  ========
 Figure                       Limit           tt        ss_hot    ff_cold
 ===========================  ==============  ========  ========  ========
-stage1_match.s11_max_db      at most -10 dB  -26.34    -18.74    -21.34
-stage2_gain.stage2_gain_db   at least 1 dB   2.18      1.94      2.30
+stage1_match.s11_max_db      at most -10 dB  -25.50    -18.43    -21.16
+stage2_gain.stage2_gain_db   at least 1 dB   2.13      1.89      2.25
 ===========================  ==============  ========  ========  ========
 
 Each row runs on both extracted stages, with ``vg_bias`` from its schematic
@@ -106,23 +142,25 @@ configurations each list both drawn stages. In both benches stage 2's vrep
 goes to the bias block's vrep net, as in ``vg_core``.
 
 With the layout keys in ``signoff/frontamp.toml`` the whole amplifier was
-simulated once at tt by ``signoff sim signoff/frontamp.toml ac`` and
-``signoff sim signoff/frontamp.toml dc``, with both stages from their
-extracted netlists and ``vg_bias`` and ``vg_testmode`` from their schematics:
+simulated once at tt by ``signoff sim signoff/frontamp.toml ac noise
+--corner tt --samples 0 -j 2`` on the same layout, with both stages from
+their extracted netlists and ``vg_bias`` and ``vg_testmode`` from their
+schematics:
 
-====================  ==============  ==========
-Figure                Limit           tt
-====================  ==============  ==========
-ac.gain_100m_db       at least 12 dB  16.30 dB
-ac.flat_dev_db        at most 3 dB    0.59 dB
-ac.peaking_db         at most 1.5 dB  0.005 dB
-ac.s11_max_db         at most -10 dB  -25.54 dB
-dc.ocm_err_mv         at most 25 mV   1.14 mV
-dc.load_overdrive_v   at least 0.2 V  0.545 V
-====================  ==============  ==========
+====================  ================  ==========
+Figure                Limit             tt
+====================  ================  ==========
+ac.gain_100m_db       at least 12 dB    16.24 dB
+ac.gain_100m_db       at most 18.5 dB   16.24 dB
+ac.flat_dev_db        at most 3 dB      0.64 dB
+ac.peaking_db         at most 1.5 dB    0.006 dB
+ac.s11_max_db         at most -10 dB    -24.76 dB
+noise.nf_400m_db      at most 6.5 dB    5.34 dB
+====================  ================  ==========
 
-Both commands ran with ``--corner tt --samples 0 -j 2``. No other corner and
-no mismatch sample of the whole amplifier was run on the new layout.
+The noise figure does not show the gate feeds, because the gate resistance
+is in neither the models nor the extraction. No other bench, corner or
+mismatch sample of the whole amplifier was run on this layout.
 
 New sizes
 ---------
@@ -131,8 +169,8 @@ All device sizes are in the ``STAGE1`` and ``STAGE2`` tables at the top of the
 script, as w, l and nf, or w and l with the number of parallel or series
 segments. We edit the tables together with ``cells/``, run ``make layout``,
 and then ``signoff extract`` for LVS and ``make stages`` for the rest. The
-rows, trunks, rings and resistor groups are placed from those sizes. Every
-pair, bleed and tail needs an even nf. RG and RS stay two series segments,
-each RD half one segment, and RT, RL and Rf two parallel ones. The script
-stops if RB is too long to stand beside the bleed above the inductor's gate
-row.
+rows, trunks, rings and resistor groups are placed from those sizes. The
+stage-1 pair's nf must be a multiple of 4, and every other pair, bleed and
+tail needs an even nf. RG and RS stay two series segments, each RD half one
+segment, and RT, RL and Rf two parallel ones. The script stops if RB is too
+long to stand beside the bleed above the inductor's gate row.
