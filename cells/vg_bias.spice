@@ -58,8 +58,8 @@ XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=
 XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.69 l=1.31 $ twice the stage's Rg
 XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed
-XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=8 l=24.9
-XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=24.9
+XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=8 l=16.6
+XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=16.6
 
 * SENSE AND REFERENCE DIVIDERS
 * Both strings are three equal units. The reference string gives VOCM = VDD/3

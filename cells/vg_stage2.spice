@@ -25,7 +25,7 @@ xrdp outp vrep sky130_fd_pr__res_generic_po w=2 l=12.5 $ with the load and the l
 xrdn vrep outn sky130_fd_pr__res_generic_po w=2 l=12.5
 xmb1 outp pbl bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4 $ carries what the load does not, 1.8 mA at tt; L 0.25 for its threshold at ss and cold
 xmb2 outn pbl bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=20 ad=87 as=95.7 pd=605.8 ps=666.4
-xrb1 vdd bsp sky130_fd_pr__res_generic_po w=8 l=24.9 $ RB 150 ohm lowers the bleed's noise current; wide for matching to the replica
-xrb2 vdd bsn sky130_fd_pr__res_generic_po w=8 l=24.9
+xrb1 vdd bsp sky130_fd_pr__res_generic_po w=8 l=16.6 $ RB 100 ohm lowers the bleed's noise current; wide for matching to the replica
+xrb2 vdd bsn sky130_fd_pr__res_generic_po w=8 l=16.6
 
 .ends vg_stage2

@@ -8,11 +8,11 @@ import gdstk
 # A MOS is w, l and nf as in the netlist. A resistor is w and l as in the netlist,
 # drawn as "parallel" segments of w/parallel or "series" segments of l/series.
 STAGE1 = {
-    "pair": {"w": 510, "l": 0.25, "nf": 60},
+    "pair": {"w": 408, "l": 0.25, "nf": 48},
     "tail": {"w": 1000, "l": 0.5, "nf": 50},
-    "bleed": {"w": 300, "l": 0.5, "nf": 20},
-    "rl": {"w": 6, "l": 15.5, "parallel": 2},
-    "rf": {"w": 4, "l": 25, "parallel": 2},
+    "bleed": {"w": 420, "l": 0.5, "nf": 28},
+    "rl": {"w": 6, "l": 19.3, "parallel": 2},
+    "rf": {"w": 4, "l": 26.2, "parallel": 2},
 }
 STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
@@ -20,11 +20,11 @@ STAGE2 = {
     "pair": {"w": 160, "l": 0.25, "nf": 16},
     "rs": {"w": 4, "l": 34, "series": 2},
     "rt": {"w": 16, "l": 16.6, "parallel": 2},
-    "rd": {"w": 2, "l": 14.6},                # each half, outp and outn to vrep
+    "rd": {"w": 2, "l": 12.5},                # each half, outp and outn to vrep
     "bleed": {"w": 600, "l": 0.25, "nf": 20},
     "rb": {"w": 8, "l": 16.6, "series": 1},
     "load": {"w": 16, "l": 0.15, "nf": 4},
-    "load_rg": {"w": 1.6, "l": 1.6},
+    "load_rg": {"w": 1.41, "l": 1.27},
     "load_ca": {"w": 9, "l": 9},
 }
 
