@@ -4,8 +4,14 @@
 * Gate poly is 48 ohm a square, so 17 um fingers fed from one end would put
 * about 45 ohm in series with each input, over 1 dB of noise figure. The
 * fingers are 8.5 um, contacted at both ends, for about 3 ohm.
-xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5 $ 5 mA at gm/ID 12.2, where fT gm/ID is within 2% of its peak; L 0.25 for gm/gds 35
-xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5
+xm1 x1n inpg tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5 $ 5 mA at gm/ID 12.2, where fT gm/ID is within 2% of its peak; L 0.25 for gm/gds 35
+xm2 x1p inng tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5
+
+* GATE STOPPERS
+* In common mode the pair follows its inputs into the tail's capacitance, and
+* the drawn stage showed a mu of 0.88 at 10 GHz. 3 ohm a side restores 1.07.
+xrgp inp inpg sky130_fd_pr__res_generic_po w=16 l=1
+xrgn inn inng sky130_fd_pr__res_generic_po w=16 l=1
 
 * TAIL
 xmt tail nb1 vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ 100 units of the nb1 reference, 10 mA for the noise figure

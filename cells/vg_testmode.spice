@@ -31,19 +31,19 @@ XMTS tmid ten_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 
 XMT2N tmid ten tinj vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMT2P tmid ten_b tinj vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 XCINJ tinj cinj sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3 $ 30 pF, 530 ohm at 10 MHz
-XRINJ cinj inp vss sky130_fd_pr__res_high_po w=4 l=1 $ 185 ohm, with the switches sets 24 mV peak at the input
+XRINJ cinj inp vss sky130_fd_pr__res_high_po w=5.73 l=1.98 $ 185 ohm, with the switches sets 24 mV peak at the input
 
 * OUTPUT DIVIDER
 XMDPN outp ten dp0 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ NMOS-heavy at the 0.6 V output, small against a 30 kohm leg
 XMDPP outp ten_b dp0 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD1 dp0 dp1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kohm unit, 80 kohm differential
-XRD2 dp1 dp2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRD3 dp2 tapp vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRD4 tapp dmid vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRD5 dmid tapn vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRD6 tapn dn2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRD7 dn2 dn1 vss sky130_fd_pr__res_high_po w=1 l=29.6
-XRD8 dn1 dn0 vss sky130_fd_pr__res_high_po w=1 l=29.6
+XRD1 dp0 dp1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm unit, 80 kohm differential
+XRD2 dp1 dp2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+XRD3 dp2 tapp vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+XRD4 tapp dmid vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+XRD5 dmid tapn vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+XRD6 tapn dn2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+XRD7 dn2 dn1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+XRD8 dn1 dn0 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 XMDNN outn ten dn0 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMDNP outn ten_b dn0 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
