@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cut and once more before the
-gain stages were drawn, by hand arithmetic from the plan, the specification
+The plan was reviewed twice before the first cut, once more before the gain
+stages were drawn, and its re-balance once again, by hand arithmetic from the plan, the specification
 and the kit's model files. The table keeps every
 finding, what was done about it, and the bench or run that now covers it.
 Rows marked as project rows are in ``signoff/frontamp.toml`` beside the locked
@@ -182,3 +182,65 @@ Review of the revised plan
        is 5.36 dB at tt and 5.70 dB at worst over the corners and crossings
        on the schematic
      - ``noise`` row at every corner, ``make crossings``
+
+Review of the re-balance
+------------------------
+
+The re-balance changed the architecture in two places: the stage currents
+follow a gain-tracking reference, and stage 2 returns the midpoint of RD to
+the replica node vrep. Both were reviewed by hand arithmetic from the
+netlists and the kit's model files, with no simulation, before the stages
+were redrawn. The first three findings were then checked with ``signoff
+sim`` at the lock corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 40 27
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The stage-1 pair ran at gm/ID 13.5, off the peak of fT gm/ID (about
+       10.6 at L = 0.25 um) where signal-path devices belong
+     - moderate
+     - The pair is 408 um, at gm/ID 12.2, where fT gm/ID is 98.5% of its
+       peak. The noise figure rose by about 0.3 dB, and at ss, 85 C with low
+       resistors it misses the 5.9 dB target of the re-balance (listed in
+       ``signoff/pending``)
+     - ``noise`` row, ``make crossings``, ``sizing.rst``
+   * - The VG2 generator's shift resistor could push its copy into triode at
+       ff, 1.71 V and 85 C, so stage 2 would run above eight times its copy
+     - moderate
+     - None needed. The operating point at the four corners and four
+       crossings gives the copy 0.31 to 0.55 V of VDS against a VDsat of at
+       most 0.19 V, and the stage-to-copy ratio stays within 7.96 to 8.13
+     - ``ac`` and ``hd3`` rows at every corner
+   * - The OTA tail copied the dense input diode and had about 0.03 V above
+       VDsat at ss and 85 C
+     - minor
+     - The tail copies the nbd unit (5 uA/um) and keeps at least 0.24 V above
+       VDsat. The same check showed the first, NMOS, gain-tracking cell at
+       0.07 V of VDS at ss, -40 C with low resistors, so the cell is now PMOS
+       and drives an NMOS diode, with at least 0.48 V
+     - project rows output_cm and output_cm_mismatch, ``cm_loop`` and
+       ``startup`` rows
+   * - The stages' wire-load estimates were dropped while their devices grew
+     - minor
+     - Once drawn, a stage's wiring comes from its extraction, and every
+       figure of ``signoff run`` is on the extracted stages. The schematic
+       survey figures in ``sizing.rst`` leave the stages' wiring out and say
+       so
+     - every row of ``signoff/frontamp.toml``
+   * - res_high_po was drawn at widths that the kit does not offer (1, 1.6,
+       2 and 4 um), and Magic's DRC does not catch it
+     - minor
+     - Every res_high_po is at 0.35, 0.69, 1.41 or 5.73 um
+     - LVS of the drawn stages, reading of ``cells/``
+   * - With one output shorted to a rail, the RD midpoint drives up to
+       3.1 mA into vrep, the loop turns every bleed off, and the other output
+       moves by about 0.25 V
+     - minor
+     - None. The fault already leaves the amplifier without a signal path,
+       and the datasheet states the behaviour
+     - not simulated

@@ -87,6 +87,36 @@ Noise figure of 6.3 dB at ss, 85 C and low resistors
   the crossing missed the 5.9 dB target. Fix: the stage-1 pair went from 340
   to 510 um at the same 10 mA. The noise figure there is now 5.70 dB.
 
+Stage-1 pair off the fT gm/ID peak
+  The 510 um pair ran at gm/ID 13.5, where fT gm/ID is 7% below its peak,
+  against the rule that signal-path devices sit at the peak. Fix: 408 um at
+  gm/ID 12.2, with RL 155 ohm and Rf 314 ohm to hold the gain and the match.
+
+Noise figure of 6.05 dB at ss, 85 C and low resistors
+  With the pair back at the peak, the crossing misses the 5.9 dB target of
+  the re-balance. Three attempts were recorded: the 340 um pair (6.27 dB),
+  RB 150 ohm with more stage-1 gain (5.99 dB, but RB then did not fit beside
+  the bleed), and the drawn RB of 100 ohm (6.05 dB). The gate stoppers below
+  add about 0.1 dB. The row of the specification (6.5 dB) is met, and the
+  target is listed in ``signoff/pending``.
+
+NMOS gain-tracking cell out of headroom at ss and -40 C
+  Its drain sat on the pb1 PMOS diode, whose VSG reaches 1.3 V there, so
+  the cell had 0.07 V of VDS at low resistors. Fix: the cell is PMOS, with
+  Rw to vdd, and drives the nb1 NMOS diode directly. It keeps 0.48 V.
+
+OTA tail at the edge of triode at ss and 85 C
+  Copying the dense input diode left it 0.03 V above VDsat. Fix: it copies
+  the nbd unit at 5 uA/um and keeps 0.24 V.
+
+mu of 0.88 at 10 GHz on the drawn stages
+  In common mode the stage-1 pair follows its inputs into the tail's
+  capacitance, which gives the input a negative resistance near 10 GHz. The
+  schematic gave 1.26, the extracted stages 0.88, because the drawn gate
+  feeds add about 80 fF to each input. The gate poly damps this in silicon,
+  but neither the models nor the extraction include it. Fix: 3 ohm
+  res_generic_po gate stoppers, which give 1.07 on the extracted netlist.
+
 Test mode
 ---------
 
