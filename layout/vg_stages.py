@@ -13,6 +13,7 @@ STAGE1 = {
     "bleed": {"w": 420, "l": 0.5, "nf": 28},
     "rl": {"w": 6, "l": 19.3, "parallel": 2},
     "rf": {"w": 4, "l": 26.2, "parallel": 2},
+    "stopper": {"w": 16, "l": 1},
 }
 STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
@@ -297,6 +298,22 @@ def res_generic(d, wiring, x0, y0, w, l, bottom, top):
     return heads
 
 
+def res_across(d, x0, y0, l, w):
+    """A res_generic_po segment with its heads at the left and right, body from x0 to x0 + l
+    and y0 to y0 + w; returns the x ranges of the two heads' metal1, left first."""
+    d.box(POLY, x0 - RES_HEAD, y0, x0 + l + RES_HEAD, y0 + w)
+    d.box(POLYRES, x0, y0, x0 + l, y0 + w)
+    heads = []
+    for c0 in (x0 - RES_HEAD + 0.08, x0 + l + RES_HEAD - 0.08 - CONTACT):
+        d.cuts(LICON, c0, y0, c0 + CONTACT, y0 + w, CONTACT, 0.17, 0.0, 0.1)
+        d.box(NPC, c0 - 0.1, y0 - 0.1, c0 + CONTACT + 0.1, y0 + w + 0.1)
+        d.box(LI, c0 - 0.08, y0, c0 + CONTACT + 0.08, y0 + w)
+        d.box(M1, c0 - 0.08, y0 + 0.04, c0 + CONTACT + 0.08, y0 + w - 0.04)
+        d.cuts(MCON, c0 - 0.08, y0, c0 + CONTACT + 0.08, y0 + w, CONTACT, 0.19, 0.08, 0.1)
+        heads.append((c0 - 0.08, c0 + CONTACT + 0.08))
+    return heads
+
+
 def res_dummy(d, x0, y0, w, l):
     d.box(POLY, x0, y0 - RES_HEAD, x0 + w, y0 + l + RES_HEAD)
 
@@ -421,7 +438,9 @@ def stage1():
         raise ValueError(f"the stage-1 pair needs an nf that splits into {len(PAIR_ROWS)} rows of two-finger units")
     trunk_width = 1.0
     x1n_trunk = row_width(pair["l"], 2 * (pair["nf"] // len(PAIR_ROWS)) + 2) / 2 + 1.4
-    inp_trunk = x1n_trunk + 1.5
+    gate_trunk = x1n_trunk + 1.5
+    stopper = STAGE1["stopper"]
+    port_line = gate_trunk + stopper["l"] + 0.57    # over the stopper's outer head
     bleed_units = bleed["nf"] // 2
     bleed_width = row_width(bleed["l"], bleed_units * 2 + 2)
     tail_width = row_width(tail["l"], tail["nf"] // 2 + 2)
@@ -432,7 +451,7 @@ def stage1():
     slots = [("dummy", 1.0), ("rf1", rf_w), ("rl1", rl_w), ("rl2", rl_w), ("rf2", rf_w)]
     slots += [(name, w) for name, w in reversed(slots)]
     group = sum(w for _, w in slots) + (len(slots) - 1) * RES_GAP
-    half = max(bleed_width / 2 + 0.7 + 0.41 + 0.18 + 0.6, tail_width / 2 + 1.0, inp_trunk + 1.2, group / 2 + 0.7)
+    half = max(bleed_width / 2 + 0.7 + 0.41 + 0.18 + 0.6, tail_width / 2 + 1.0, port_line + 1.2, group / 2 + 0.7)
 
     # TAIL, TWO ROWS
     tail_w = tail["w"] / tail["nf"]
@@ -450,15 +469,15 @@ def stage1():
     pair_w = pair["w"] / pair["nf"]
     units = pair["nf"] // len(PAIR_ROWS)
     width = row_width(pair["l"], units * 2 + 2)
-    drain, gate = {"a": "x1n", "b": "x1p"}, {"a": "inp", "b": "inn"}
+    drain, gate = {"a": "x1n", "b": "x1p"}, {"a": "inpg", "b": "inng"}
     rows = []
     y = high["y1"] + BAR_GAP + BAR + 0.3 + GATE_REACH
     for first in PAIR_ROWS:
         gates, strips = unit_row(pair_pattern(units, first), gate, drain, "tail")
         rows.append(mos(d, wiring, -width / 2, y, "n", pair["l"], pair_w, gates, strips, ["both"] * len(gates)))
         y += pair_w + PAIR_GAP
-    ends_x = {"inp": -inp_trunk - 0.5, "inn": inp_trunk + 0.5}
-    extents = [gate_tracks(wiring, row, track_order("inp", "inn", k), ends_x) for k, row in enumerate(rows)]
+    ends_x = {"inpg": -gate_trunk - 0.5, "inng": gate_trunk + 0.5}
+    extents = [gate_tracks(wiring, row, track_order("inpg", "inng", k), ends_x) for k, row in enumerate(rows)]
     pair_top = extents[-1][1]
     for row in rows:
         buses(wiring, row, ["x1n", "tail", "x1p"], {"x1n": [-x1n_trunk - 0.5], "x1p": [x1n_trunk + 0.5]})
@@ -490,7 +509,7 @@ def stage1():
             wiring.column(bottom, x + w / 2, y_low - track / 2, head_low, column)
             wiring.column(top, x + w / 2, head_high, y_high + track / 2, column)
         x += w + RES_GAP
-    spans = {"inp": -inp_trunk, "x1n": -x1n_trunk, "x1p": x1n_trunk, "inn": inp_trunk, "vdd": 0}
+    spans = {"inp": -port_line, "x1n": -x1n_trunk, "x1p": x1n_trunk, "inn": port_line, "vdd": 0}
     for k, net in enumerate(below):
         y = body - RES_HEAD - 0.4 - (k + 0.5) * pitch
         reach = [c[1] for c in wiring.columns if c[0] == net and abs(c[2] - (y - track / 2)) < 1e-6]
@@ -502,12 +521,28 @@ def stage1():
         reach = [c[1] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
         reach += [c[3] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
         wiring.row(net, min(reach + [spans[net] - 0.5]), max(reach + [spans[net] + 0.5]), y, track)
+
+    # GATE STOPPERS AND INPUT PORTS
+    # The input ports stay at the foot of the gate trunks. Each is a metal3 bar there, joined
+    # to a line that runs over the stopper's outer head and up to Rf. The bar covers the
+    # lowest gate track, and the inner head's metal1 column runs down to pick that track up.
     inp_low = extents[0][0]
     inn_low = inp_low + TRACK + TRACK_GAP
-    wiring.trunk("inp", -inp_trunk, inp_low, body - RES_HEAD - 0.4, trunk_width)
-    wiring.trunk("inn", inp_trunk, inn_low, body - RES_HEAD - 0.4, trunk_width)
-    d.label("m3", "inp", -inp_trunk - 0.5, inp_low, -inp_trunk + 0.5, inp_low + 1.0)
-    d.label("m3", "inn", inp_trunk - 0.5, inn_low, inp_trunk + 0.5, inn_low + 1.0)
+    foot = inn_low + 1.0
+    stopper_y = foot + 0.3
+    stopper_top = stopper_y + stopper["w"]
+    for sign, port, net in ((-1, "inp", "inpg"), (1, "inn", "inng")):
+        x0 = gate_trunk + 0.285 if sign > 0 else -gate_trunk - 0.285 - stopper["l"]
+        heads = res_across(d, x0, stopper_y, stopper["l"], stopper["w"])
+        inner, outer = heads if sign > 0 else heads[::-1]
+        d.stack(outer[0], stopper_y + 0.04, outer[1], stopper_top - 0.04, "m1", "m3")
+        d.stack(inner[0], stopper_y + 0.04, inner[1], stopper_top - 0.04, "m1", "m3")
+        wiring.column(net, (inner[0] + inner[1]) / 2, inp_low, stopper_y + 0.04, inner[1] - inner[0])
+        wiring.trunk(net, sign * gate_trunk, stopper_y, pair_top, trunk_width)
+        wiring.trunk(port, sign * port_line, inp_low, body - RES_HEAD - 0.4, trunk_width)
+        d.box(M3, sign * (gate_trunk - 0.5), inp_low, sign * (port_line + 0.5), foot)
+    d.label("m3", "inp", -gate_trunk - 0.5, inp_low, -gate_trunk + 0.5, inp_low + 1.0)
+    d.label("m3", "inn", gate_trunk - 0.5, inn_low, gate_trunk + 0.5, inn_low + 1.0)
 
     # BLEEDS, TWO ROWS IN A B B A ORDER, IN ONE N-WELL
     bleed_w = bleed["w"] / bleed["nf"]
