@@ -21,11 +21,16 @@ Stage 1
 From the bottom up:
 
 - The tail is two rows of 25 fingers with one nb1 gate channel between them.
-- The input pair is four rows of 15 two-finger units about a shared drain,
+- The input pair is four rows of 12 two-finger units about a shared drain,
   with 8.5 um fingers. The units run B A A B in the two outer rows and
   A B B A in the two inner rows, with a dummy finger at each end of each
   row, so both devices have their centroid at the middle of the block. x1n
-  and inp leave to the left and x1p and inn to the right.
+  and inpg leave to the left and x1p and inng to the right.
+- Each gate stopper (3 ohm) is one res_generic_po segment, 16 um wide and
+  1 um long, laid on its side beside the lowest pair row so that its heads
+  face left and right. The inner head lands on the inpg or inng trunk. The
+  port is a metal3 bar at the foot of that trunk, where its label sits,
+  joined to a line that covers the outer head and runs up to Rf.
 - RL and Rf are one group of two parallel segments each, in the order
   dummy, Rf1, RL1, RL2, Rf2, Rf2, RL2, RL1, Rf1, dummy. Each resistor's two
   segments are mirror images about the axis.
@@ -82,8 +87,8 @@ tracks, one for each gate net. A pad runs out to the track of its net,
 passing under the nearer track when that belongs to the other net. The
 nearer net alternates from row to row, so facing rows put the same net on
 their far tracks, and each row has one net nearer above it and the other
-nearer below it. The tracks end on the metal3 gate trunks (inp and g2p on
-the left, inn and g2n on the right).
+nearer below it. The tracks end on the metal3 gate trunks (inpg and g2p on
+the left, inng and g2n on the right).
 
 With a finger fed from both ends, its distributed gate resistance is
 R = Rsheet (W/L) / 12, where W is the finger width and L the gate length.
@@ -91,39 +96,49 @@ R = Rsheet (W/L) / 12, where W is the finger width and L the gate length.
 =========  =============  =================  ==================
 Pair       Finger (um)    Per finger (ohm)   Per device (ohm)
 =========  =============  =================  ==================
-stage 1    8.5 x 0.25     137                2.3 (60 fingers)
+stage 1    8.5 x 0.25     137                2.8 (48 fingers)
 stage 2    10 x 0.25      161                10.0 (16 fingers)
 =========  =============  =================  ==================
 
 The poly contacts are not in these figures. They are 152 ohm each in the same
-rules, and a stage-1 device has 148 of them and a stage-2 device 38, which
-taken in parallel add about 1.0 ohm and 4.0 ohm.
+rules, and a stage-1 device has 116 of them and a stage-2 device 38, which
+taken in parallel add about 1.3 ohm and 4.0 ohm. The 3 ohm gate stoppers of
+stage 1 come on top of these figures and, unlike them, are in the extracted
+netlist.
 
 Areas and extraction
 --------------------
 
 The figures below come from ``signoff run signoff/vg_stage1.toml -j 3`` and
 ``signoff run signoff/vg_stage2.toml -j 3``, both run on the layout of
-commit e1f934f and both ending SIGNOFF PASS. The wiring capacitance is
+commit e157b69 and both ending SIGNOFF PASS. The wiring capacitance is
 signoff's pex figure (Magic, capacitance only), and the pairs are summed from
 the extracted netlist.
 
 =========  ===========  ==============  ============================================
 Cell       Area (um2)   Wiring (fF)     Largest pairs (fF)
 =========  ===========  ==============  ============================================
-vg_stage1  4658         843             tail to vss 121, tail to x1n 96, tail to x1p 96
+vg_stage1  4693         888             tail to vss 120, vdd to vss 101, tail to x1n 78
 vg_stage2  9396         1113            vdd to vss 179, x1p to g2p 127, bsn to outn 108
 =========  ===========  ==============  ============================================
 
-Together the stages take 14054 um2, within the 0.015 mm2 planned, and the Cc
+Together the stages take 14089 um2, within the 0.015 mm2 planned, and the Cc
 plates take 2980 um2 of it. The 127 fF from x1p to g2p lies in parallel
 with the 3 pF Cc, and the other half matches each of these pairs.
 
-The gate tracks add wiring between the two gate nets of each pair, 29 fF
-from inp to inn and 8.5 fF from g2p to g2n. In total inp carries 96 fF of
-wiring and inn 93 fF, and g2p 185 fF and g2n 183 fF. The gate feeds give
+The gate tracks add wiring between the two gate nets of each pair, 23 fF
+from inpg to inng and 8.5 fF from g2p to g2n. In total inpg carries 82 fF of
+wiring and inng 81 fF, and g2p 185 fF and g2n 183 fF. The gate feeds give
 both nets the same track lengths and contact counts, and we have not traced
 the remaining difference further.
+
+The port lines beside the stoppers add 19 fF on inp and 18 fF on inn, most
+of it to the substrate. They run outside the gate trunks, away from the
+drain trunks, and inp and inpg together couple 21 fF to x1n. For comparison
+we ran the stage-1 configuration with ``--only pex`` and with ``--only
+spec`` on the layout of commit 320d33e, which has no stoppers. Its wiring
+was 859 fF, 20 fF of it from inp to x1n, and its S11 row lay within 0.1 dB
+of the figures below at every corner.
 
 Each row runs at the three corners of its configuration, in the same two
 runs:
@@ -131,8 +146,8 @@ runs:
 ===========================  ==============  ========  ========  ========
 Figure                       Limit           tt        ss_hot    ff_cold
 ===========================  ==============  ========  ========  ========
-stage1_match.s11_max_db      at most -10 dB  -25.50    -18.43    -21.16
-stage2_gain.stage2_gain_db   at least 1 dB   2.13      1.89      2.25
+stage1_match.s11_max_db      at most -10 dB  -30.19    -16.42    -18.71
+stage2_gain.stage2_gain_db   at least 1 dB   1.61      1.26      1.98
 ===========================  ==============  ========  ========  ========
 
 Each row runs on both extracted stages, with ``vg_bias`` from its schematic
@@ -140,27 +155,6 @@ through the bench's own ``.include``. A row whose bench holds a listed cell
 with ``layout = ""`` fails in kind ``analog``, so the two stage
 configurations each list both drawn stages. In both benches stage 2's vrep
 goes to the bias block's vrep net, as in ``vg_core``.
-
-With the layout keys in ``signoff/frontamp.toml`` the whole amplifier was
-simulated once at tt by ``signoff sim signoff/frontamp.toml ac noise
---corner tt --samples 0 -j 2`` on the same layout, with both stages from
-their extracted netlists and ``vg_bias`` and ``vg_testmode`` from their
-schematics:
-
-====================  ================  ==========
-Figure                Limit             tt
-====================  ================  ==========
-ac.gain_100m_db       at least 12 dB    16.24 dB
-ac.gain_100m_db       at most 18.5 dB   16.24 dB
-ac.flat_dev_db        at most 3 dB      0.64 dB
-ac.peaking_db         at most 1.5 dB    0.006 dB
-ac.s11_max_db         at most -10 dB    -24.76 dB
-noise.nf_400m_db      at most 6.5 dB    5.34 dB
-====================  ================  ==========
-
-The noise figure does not show the gate feeds, because the gate resistance
-is in neither the models nor the extraction. No other bench, corner or
-mismatch sample of the whole amplifier was run on this layout.
 
 New sizes
 ---------
@@ -172,5 +166,6 @@ and then ``signoff extract`` for LVS and ``make stages`` for the rest. The
 rows, trunks, rings and resistor groups are placed from those sizes. The
 stage-1 pair's nf must be a multiple of 4, and every other pair, bleed and
 tail needs an even nf. RG and RS stay two series segments, each RD half one
-segment, and RT, RL and Rf two parallel ones. The script stops if RB is too
-long to stand beside the bleed above the inductor's gate row.
+segment, and RT, RL and Rf two parallel ones. Each stage-1 gate stopper is
+one segment on its side. The script stops if RB is too long to stand beside
+the bleed above the inductor's gate row.
