@@ -15,19 +15,26 @@ ff_hot_low      ff       1.71   85 C    high
 ff_cold_rhigh   ff       1.89   -40 C   high
 ==============  =======  =====  ======  ==========
 
-Results of ``make crossings`` on 2026-12-24, on the design of the first
-cut. Every figure meets its row, and nothing stopped working.
+Results of ``make crossings`` on 2026-12-24, on the re-balanced design,
+with both gain stages from their extracted layouts and ``vg_bias`` and
+``vg_testmode`` from their schematics. Every figure meets its row, and
+nothing stopped working.
 
-==============  =========  ========  ==========  =========  =====  ========  ==========  ========
-Crossing        Gain (dB)  Flat dB   S11 (dB)    HD3 (dBc)  Tran   Testmode  Output CM   Load
-                                                            gain   error dB  error (mV)  Vov (V)
-==============  =========  ========  ==========  =========  =====  ========  ==========  ========
-ss_cold_rlow    19.48      0.96      -22.8       -55.8      19.51  0.26      4.4         0.240
-ss_hot_rlow     16.25      0.87      -23.0       -54.0      16.19  0.26      1.2         0.494
-ff_hot_low      16.21      0.34      -20.4       -49.4      16.12  0.22      0.4         0.720
-ff_cold_rhigh   18.98      0.04      -25.2       -63.9      18.97  0.15      0.5         0.556
-==============  =========  ========  ==========  =========  =====  ========  ==========  ========
+==============  =========  ========  ========  =====  =========  ==========  ========  ==========  ========
+Crossing        Gain (dB)  Flat dB   S11 (dB)  NF dB  HD3 (dBc)  IIP3 from   Testmode  Output CM   Load
+                                                                 HD3 (dBm)   error dB  error (mV)  Vov (V)
+==============  =========  ========  ========  =====  =========  ==========  ========  ==========  ========
+ss_cold_rlow    16.82      1.07      -26.2     5.57   -56.2      -3.0        0.03      4.0         0.252
+ss_hot_rlow     14.95      1.05      -24.3     6.11   -53.4      -2.5        0.15      1.6         0.514
+ff_hot_low      15.19      0.83      -17.5     5.88   -51.1      -3.9        0.12      0.3         0.739
+ff_cold_rhigh   17.54      0.43      -29.7     4.93   -55.2      -4.2        0.18      0.8         0.576
+==============  =========  ========  ========  =====  =========  ==========  ========  ==========  ========
 
-The lowest gain, 16.2 dB, is at ff and 85 C on the low supply, where the
-load diodes' gm is highest. The output common mode is still held within
-0.5 mV there, so the replica loop has not run out of bleed.
+The lowest gain, 14.95 dB, is at ss and 85 C with low resistors, where the
+first stage's gm R is lowest. With the lock corners the gain spans 14.95 to
+17.54 dB, a spread of 2.6 dB. The noise figure there, 6.11 dB, meets the
+specification's 6.5 dB but not the 5.9 dB that the re-balance aimed at,
+which is listed in ``signoff/pending``.
+
+``make split`` gives each stage's own HD3 at tt, ss_hot, ss_cold and
+ff_hot_low, and ``sizing.rst`` holds its results.

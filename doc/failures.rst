@@ -92,12 +92,12 @@ Stage-1 pair off the fT gm/ID peak
   against the rule that signal-path devices sit at the peak. Fix: 408 um at
   gm/ID 12.2, with RL 155 ohm and Rf 314 ohm to hold the gain and the match.
 
-Noise figure of 6.05 dB at ss, 85 C and low resistors
+Noise figure of 6.11 dB at ss, 85 C and low resistors
   With the pair back at the peak, the crossing misses the 5.9 dB target of
   the re-balance. Three attempts were recorded: the 340 um pair (6.27 dB),
   RB 150 ohm with more stage-1 gain (5.99 dB, but RB then did not fit beside
-  the bleed), and the drawn RB of 100 ohm (6.05 dB). The gate stoppers below
-  add about 0.1 dB. The row of the specification (6.5 dB) is met, and the
+  the bleed), and the drawn RB of 100 ohm (6.05 dB on the schematic). With
+  the gate stoppers below and the extracted stages it is 6.11 dB. The row of the specification (6.5 dB) is met, and the
   target is listed in ``signoff/pending``.
 
 NMOS gain-tracking cell out of headroom at ss and -40 C

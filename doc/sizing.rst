@@ -32,24 +32,24 @@ Signal-path devices
 -------------------
 
 The operating points below are from ``signoff sim`` at tt on the schematic
-of the re-balanced stages.
+of the re-balanced stages, on 2026-12-24.
 
 =====================  ======  ========  ==============  ========================================
 Device                 L (um)  W (um)    gm/ID at tt     Reason
 =====================  ======  ========  ==============  ========================================
-Stage-1 pair           0.25    510       13.5 (5.0 mA)   fT gm/ID within 7% of its peak (10.6); wide for noise
+Stage-1 pair           0.25    408       12.2 (5.0 mA)   fT gm/ID within 2% of its peak (10.6)     
 Stage-2 pair           0.25    160       10.3 (2.6 mA)   at the peak; L 0.25 so that its ro does not load the output
 Active-inductor PMOS   0.15    16        3.4 (0.8 mA)    VSG is set by VOCM = VDD/3, see below
 =====================  ======  ========  ==============  ========================================
 
 The first-stage gain follows gm1 R_eff, where R_eff is RL in parallel with
 the output resistances of the pair and the bleed. At tt gm1 is 67 mS, the
-pair's gds 1.1 mS and the bleed's 0.25 mS, so with RL = 125 ohm R_eff is
-about 107 ohm and gm1 R_eff is about 7. Rf then follows from the match,
-Rf + R_eff = 50 (1 + gm1 R_eff), which gives 300 ohm. The pair runs wider
-than the fT gm/ID peak on purpose. At gm/ID 13.5 the product is still 93% of
-its peak (``build/gmid/nfet_l0.25.csv``), and the extra gm took the noise
-figure at tt from 5.85 to 5.14 dB at the same current.
+pair's gds 0.95 mS and the bleed's 0.25 mS, so with RL = 155 ohm R_eff is
+about 130 ohm and gm1 R_eff is about 8. Rf then follows from the match,
+Rf + R_eff = 50 (1 + gm1 R_eff), which gives 314 ohm. The pair sits at
+gm/ID 12.2, where fT gm/ID is 98.5% of its peak (``build/gmid/nfet_l0.25.csv``).
+A 510 um pair at gm/ID 13.5 took the noise figure at tt 0.4 dB lower, but
+at 93% of the peak.
 
 The active-inductor PMOS runs below its fT gm/ID peak on purpose. Its VSG is
 2/3 of the supply, because the output sits at VDD/3, so its gm/ID follows the
@@ -91,17 +91,17 @@ headroom. RT dropped 0.24 V, so the pair kept only 0.08 V above VDsat at the
 signal peak. At ss and cold the cause was the gain, 21 dB, with the same
 output swing referred to a smaller input.
 
-The re-balanced design, on the schematic (``signoff sim`` on 2026-12-24,
-after the re-balance):
+The re-balanced design, with both stages from their extracted layouts
+(``make split`` on 2026-12-24):
 
 ============  ======  ======  ======  =========  =========  =========  ==========  ========
 Place         Gain    Stage   Stage   HD3 out    Stage 1    Stage 2    IIP3 from   VDS peak
               (dB)    1 (dB)  2 (dB)  (dBc)      own (dBc)  own (dBc)  HD3 (dBm)   / VDsat
 ============  ======  ======  ======  =========  =========  =========  ==========  ========
-tt            16.31   14.01   2.24    -55.7      -59.9      -59.6      -2.7        0.37/0.14
-ss_hot        16.50   14.45   1.98    -53.4      -62.0      -55.6      -4.1        0.31/0.18
-ss_cold       18.29   14.83   3.43    -57.9      -60.5      -59.7      -3.6        0.36/0.10
-ff_hot_low    15.59   14.23   1.28    -51.8      -58.6      -54.6      -4.0        0.32/0.17
+tt            16.15   14.58   1.57    -55.1      -61.9      -57.8      -2.9        0.37/0.14
+ss_hot        15.67   14.45   1.21    -52.7      -61.2      -55.0      -3.6        0.33/0.17
+ss_cold       17.49   15.04   2.45    -54.1      -60.3      -56.7      -4.8        0.37/0.10
+ff_hot_low    15.11   14.50   0.61    -51.1      -58.9      -53.7      -3.9        0.33/0.16
 ============  ======  ======  ======  =========  =========  =========  ==========  ========
 
 The changes, each tried in turn with ``signoff sim`` at the four lock
@@ -113,16 +113,17 @@ corners and the four crossings (the attempts are in ``failures.rst``):
 - The stage-2 pair went to L = 0.25 um, because at L = 0.15 um its output
   conductance (1.5 to 2.8 mS) was a third of the output load and moved with
   the corner.
-- RD went from 1.2 kohm to 700 ohm, so resistors carry more of the load, and
-  the loads went from 20 to 16 um.
+- RD went from 1.2 kohm to 600 ohm, so resistors carry more of the load, and
+  the loads went from 20 to 16 um. RD's midpoint returns to vrep, which
+  keeps the output common mode within 15 mV over mismatch.
 - The stage currents follow a gain-tracking reference (``vg_bias``), a
   degenerated copy of the ibias diode whose current rises about 20% from -40
   to 85 C and falls with the poly corner. With a fixed current the
   first-stage gain spread 3.8 dB over the places, and it now spreads 1.6 dB.
-- Stage 1 was cut to about 14 dB and made wider, as above.
+- Stage 1 was cut to about 14.5 dB, with RL 155 ohm and Rf 314 ohm.
 
-The gain now spans 15.6 to 18.3 dB over the lock corners and the crossings,
-a spread of 2.7 dB, and IIP3 from the transistor HD3 is -4.7 dBm or better.
+The gain and IIP3 at every lock corner and crossing, on the extracted
+stages, are in ``crossings.rst`` and the README.
 
 Noise by stage
 --------------
@@ -142,8 +143,9 @@ Rg              2.8%         2.8%
 rest of stage 2 19.0%        26.2%
 ==============  ===========  ============
 
-The noise figure is 5.36 dB at tt in both, and 5.70 dB at worst over the
-lock corners and crossings after the re-balance (ss_hot_rlow). The lower
-first-stage gain lets more of stage 2 through. The wider pair and the
-smaller stage-1 bleed paid for it. Inside stage 2 the pair, RT and the bleed
-source resistors RB take about equal parts.
+The re-balanced column is from the schematic without the stages' wire-load
+estimates, with the 510 um pair, before the pair went back to the fT gm/ID
+peak and the gate stoppers were added. The lower first-stage
+gain lets more of stage 2 through. Inside stage 2 the pair, RT and the bleed
+source resistors RB take about equal parts. The final figures are in the
+README (lock corners) and ``crossings.rst``.
