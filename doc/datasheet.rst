@@ -2,14 +2,16 @@ Receive front amplifier datasheet
 =================================
 
 The amplifier is a two-stage, inductorless differential amplifier for the
-receive path of a copper or optical link. It gives about 17 dB of pin gain,
+receive path of a copper or optical link. It gives about 16 dB of pin gain,
 flat from 10 MHz to beyond 800 MHz, with a resistive 100 ohm differential
 input match. The first stage is an NMOS pair with resistive shunt feedback
 that sets the input resistance. The second stage is AC-coupled, source
 degenerated and loaded by PMOS active inductors, each a diode-connected PMOS
 whose gate is reached through a series resistor, with a MIM capacitor from
 gate to supply placing the zero. A replica of one half of the second stage
-holds the output common mode at VDD/3. A test mode lets a tester read the
+holds the output common mode at VDD/3, and the midpoint of the resistor
+across the outputs returns to the replica node, so the loop also corrects
+the stage itself. A test mode lets a tester read the
 gain at 10 MHz with one tone and a DC voltmeter.
 
 Gain is the pin gain V(outp,outn)/V(inp,inn) with the source connected,
@@ -41,10 +43,9 @@ vdd, vss       supply     1.71 to 1.89 V, -40 to 85 C
 Performance
 -----------
 
-Figures are from the schematic with estimated wire loads, from
-``signoff run signoff/frontamp.toml``; the README gives the run and its
-date. The gain stages are not drawn yet, so no figure comes from an
-extracted layout.
+Figures are from ``signoff run signoff/frontamp.toml``, with both gain
+stages from their extracted layouts and the bias and test-mode blocks from
+their schematics. The README gives the run, its date and the figures.
 
 .. image:: figures/gain_s11.png
 
@@ -58,8 +59,14 @@ Noise figure
 
 Board DC blocks
   The inputs bias themselves through the feedback resistors, so the board
-  capacitors charge through about 650 ohm at power-up. With the largest
+  capacitors charge through about 500 ohm at power-up. With the largest
   allowed value of 1 nF the input common mode settles within 3 us.
+
+Output faults
+  The midpoint of the output resistor is tied to the replica node, so an
+  output shorted to a rail drives up to 3 mA into the common-mode loop. The
+  loop then turns the bleeds off and the other output moves by about 0.25 V.
+  This was found by hand analysis and has not been simulated.
 
 Test mode
 ---------

@@ -156,6 +156,37 @@ with ``layout = ""`` fails in kind ``analog``, so the two stage
 configurations each list both drawn stages. In both benches stage 2's vrep
 goes to the bias block's vrep net, as in ``vg_core``.
 
+Whole amplifier, schematic and extracted
+----------------------------------------
+
+Each row's worst figure over the four lock corners (and ten mismatch
+samples where the row has them), from ``signoff sim signoff/frontamp.toml
+... --schematic`` and from ``signoff run signoff/frontamp.toml`` on
+2026-12-24. The schematic leaves the stages' wiring out, and the extracted
+column takes both stages from this layout.
+
+=========================  ====================  =====================
+Row                        Schematic             Extracted
+=========================  ====================  =====================
+gain                       15.8 dB (ss_hot)      15.7 dB (ss_hot)
+flatness                   0.89 dB (ss_cold)     1.37 dB (ss_cold)
+s11                        -17.6 dB (ss_hot)     -16.4 dB (ss_hot)
+noise_figure               5.87 dB (ss_hot)      5.84 dB (ss_hot)
+hd3                        -52.9 dBc (ss_hot)    -52.7 dBc (ss_hot)
+testmode                   0.22 dB (tt)          0.15 dB (ss_hot)
+stability                  1.26 (ss_cold)        1.07 (ss_cold)
+cm_loop                    85.4 deg (ff_cold)    85.5 deg (ff_cold)
+startup                    2.90 us (ss_cold)     2.94 us (ss_cold)
+iip3_transistor            -4.54 dBm (ss_cold)   -4.76 dBm (ss_cold)
+gain_ceiling               17.6 dB (ss_cold)     17.5 dB (ss_cold)
+output_cm_mismatch         8.3 mV                14.4 mV
+=========================  ====================  =====================
+
+The wiring lowers the bandwidth, so the flatness at ss_cold grows by
+0.5 dB, and the input capacitance costs about 1 dB of S11 at 600 MHz. The
+largest change is in mu, which the gate stoppers hold above 1. The power row
+is on the schematic only (30.6 mW at tt, 30.5 mW with the extracted stages).
+
 New sizes
 ---------
 
