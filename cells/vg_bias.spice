@@ -34,7 +34,7 @@ XMdref nbd nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8
 * Source resistors here and in the replica are stage-2 segments in series,
 * because a narrower resistor of the same value misses the ratio by 5 to 10%.
 * The 1.4 kohm shift holds the copy at about 0.42 V of VDS, as in the stage,
-* because a copy at VDS = VGS would run several percent more current.
+* because the copy must see the stage's VDS to run an eighth of its current.
 XMgsrc vg2 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=67.5 L=0.5 nf=5 ad=11.745 as=11.745 pd=82.74 ps=82.74 $ 312.5 uA for 1/8 of a stage-2 half, 8% over the pb1 ratio for its 0.8 V of VSD
 XRgshift vg2 gendrain sky130_fd_pr__res_generic_po w=1 l=27.6
 XMgrep gendrain vg2 gensrc vss sky130_fd_pr__nfet_01v8 W=20 L=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the stage-2 NMOS
