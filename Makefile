@@ -13,7 +13,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # WHOLE CIRCUIT AT TYPICAL
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 | head -n 1; done
 
 # TESTS AND SIGN-OFF

@@ -34,11 +34,11 @@ Run: `signoff run signoff/frontamp.toml` on 2026-12-24, verdict SIGNOFF OPEN, in
 | hd3 | hd3.hd3_dbc | at most -40 dBc | -52.7 dBc | ss_hot | -55.1 dBc | -52.9 dBc (ss_hot) |
 | testmode | testmode.gain_err_db | at most 1 dB | 0.152 dB | ss_hot | 0.149 dB | 0.223 dB (tt) |
 | power | power.power_mw | at most 32 mW, tt only | 30.5 mW | tt | 30.5 mW | 30.6 mW (tt) |
-| function | function.gain_db | at least 12 dB | 15.7 dB | ss_hot | 16.2 dB | 15.7 dB (ss_hot) |
+| function_tt, function | function.gain_db | at least 12 dB | 15.7 dB | ss_hot | 16.2 dB | 15.7 dB (ss_hot) |
 | gain_mismatch | ac.gain_100m_db | at least 12 dB | 16.0 dB | tt, sample 5 | | 16.0 dB (tt sample 10) |
 | s11_mismatch | ac.s11_max_db | at most -10 dB | -28.0 dB | tt, sample 6 | | -28.1 dB (tt sample 10) |
 | testmode_mismatch | testmode.gain_err_db | at most 1 dB | 0.325 dB | tt, sample 10 | | 0.265 dB (tt sample 6) |
-| stability | stability.mu_min | at least 1 | 1.07 | ss_cold | 1.1 | 1.26  (ss_cold) |
+| stability | stability.mu_min | at least 1 | 1.07 | ss_cold | 1.1 | 1.26 (ss_cold) |
 | cm_loop | stability.cm_pm_deg | at least 45 deg | 85.5 deg | ff_cold | 86.4 deg | 85.4 deg (ff_cold) |
 | startup | startup.settle_us | at most 10 us | 2.94 us | ss_cold | 2.7 us | 2.9 us (ss_cold) |
 | testmode_open (project) | testmode_open.gain_err_db | at most 1 dB | 0.309 dB | ss_cold | 0.149 dB | 0.295 dB (ss_hot) |
@@ -57,7 +57,7 @@ The stages' own rows, on their extracted layouts at tt, ss_hot and ff_cold, are 
 
 | Command | What it does |
 | --- | --- |
-| `make typical` | installs the Python packages, then runs every bench of the whole circuit at typical and prints its figures (`signoff sim`, schematic) |
+| `make typical` | installs the Python packages, then draws the gain stages, then runs every bench of the whole circuit at typical and prints its figures (`signoff sim`, extracted stages) |
 | `make test` | the Python tests, then `make layout`, the two stage configurations and `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending` |
 | `make crossings` | ac, noise, hd3, function, dc and testmode at the crossings of the corners' ranges, outside CI (results in doc/crossings.rst) |
 | `make mismatch` | ac, dc and testmode over 100 fixed-seed mismatch samples at tt, outside CI (results in doc/mismatch.rst) |
