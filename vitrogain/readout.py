@@ -8,6 +8,13 @@ from pathlib import Path
 
 READINGS = ("din0", "din", "dout0", "dout")
 
+# DATASHEET LIMITS
+# Shifts outside SHIFT_RANGE_V leave the detector's square-law range or drown in the
+# meter's 10 uV steps. GAIN_RANGE_DB is the test-mode gain that the amplifier can have
+# at any corner, crossing or mismatch sample, widened by the 1 dB test-mode tolerance.
+SHIFT_RANGE_V = (50e-6, 1.4e-3)
+GAIN_RANGE_DB = (13.9, 18.5)
+
 
 class ReadoutError(ValueError):
     pass
@@ -15,8 +22,8 @@ class ReadoutError(ValueError):
 
 # READINGS FILE
 
-def read_readings(path):
-    """Read 'name = value' lines; every reading and gain_ac must be present once."""
+def read_readings(path, required=READINGS + ("gain_ac",)):
+    """Read 'name = value' lines; every required name must be present once."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -40,7 +47,7 @@ def read_readings(path):
         if not math.isfinite(values[name]):
             raise ReadoutError(f"{path}:{number}: {name} is not finite")
 
-    missing = [name for name in READINGS + ("gain_ac",) if name not in values]
+    missing = [name for name in required if name not in values]
     if missing:
         raise ReadoutError(f"{path}: missing {', '.join(missing)}")
     return values
@@ -76,11 +83,40 @@ def gain_db(din0, din, dout0, dout, resolution=None):
     return 20 * math.log10(detector_gain(din0, din, dout0, dout, resolution))
 
 
-def gain_error_db(values, resolution=None):
-    """Absolute difference in dB between the detector gain and the AC pin gain."""
+# PLAUSIBILITY
+
+def check_shifts(din0, din, dout0, dout, shift_range=SHIFT_RANGE_V, resolution=None):
+    """Refuse readings whose shifts lie outside the detector's square-law range."""
+    din0, din, dout0, dout = (quantise(value, resolution) for value in (din0, din, dout0, dout))
+    low, high = shift_range
+    for name, shift in (("input", din0 - din), ("output", dout0 - dout)):
+        if not low <= shift <= high:
+            raise ReadoutError(f"{name} shift {shift * 1e6:.1f} uV is outside the detector's "
+                               f"square-law range of {low * 1e6:.0f} to {high * 1e6:.0f} uV")
+
+
+def check_gain(value_db, gain_range=GAIN_RANGE_DB):
+    """Refuse a gain that no working amplifier can have, such as one from swapped readings."""
+    low, high = gain_range
+    if not low <= value_db <= high:
+        raise ReadoutError(f"gain {value_db:.2f} dB is outside the {low:g} to {high:g} dB that "
+                           "the amplifier can have; check the connections and the reading order")
+
+
+def measured_gain_db(values, resolution=None, shift_range=SHIFT_RANGE_V, gain_range=GAIN_RANGE_DB):
+    """Gain from four readings, after both plausibility checks."""
+    readings = [values[name] for name in READINGS]
+    check_shifts(*readings, shift_range=shift_range, resolution=resolution)
+    measured = gain_db(*readings, resolution=resolution)
+    check_gain(measured, gain_range)
+    return measured
+
+
+def gain_error_db(values, resolution=None, **limits):
+    """Absolute difference in dB between the tester's gain and the AC pin gain."""
     if values["gain_ac"] <= 0:
         raise ReadoutError(f"AC gain {values['gain_ac']:.4g} is not positive")
-    detected = gain_db(*(values[name] for name in READINGS), resolution=resolution)
+    detected = measured_gain_db(values, resolution, **limits)
     return abs(detected - 20 * math.log10(values["gain_ac"]))
 
 
@@ -92,7 +128,12 @@ def main(argv=None):
                         help="readings file (default: readings.txt in $SIGNOFF_DIR)")
     parser.add_argument("--resolution", type=float, default=None,
                         help="meter resolution in volts, applied to every reading")
+    parser.add_argument("--shift-range", type=float, nargs=2, default=SHIFT_RANGE_V,
+                        metavar=("LOW", "HIGH"), help="accepted reading shifts in volts")
+    parser.add_argument("--gain-range", type=float, nargs=2, default=GAIN_RANGE_DB,
+                        metavar=("LOW", "HIGH"), help="accepted gain in dB")
     args = parser.parse_args(argv)
+    limits = {"shift_range": tuple(args.shift_range), "gain_range": tuple(args.gain_range)}
 
     path = args.readings
     if path is None:
@@ -103,8 +144,8 @@ def main(argv=None):
 
     try:
         values = read_readings(path)
-        error = gain_error_db(values, args.resolution)
-        detected = gain_db(*(values[name] for name in READINGS), resolution=args.resolution)
+        detected = measured_gain_db(values, args.resolution, **limits)
+        error = gain_error_db(values, args.resolution, **limits)
     except ReadoutError as failure:
         print(f"readout: {failure}", file=sys.stderr)
         return 1
