@@ -7,7 +7,7 @@ CROSSING_BENCHES := ac noise hd3 function dc testmode
 MISMATCH_BENCHES := ac dc testmode
 SIGNOFF_FLAGS ?=
 
-.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split plots layout layout-plots
+.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split plots layout layout-plots logic flow
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,6 +29,13 @@ signoff: layout
 stages: layout
 	signoff run signoff/vg_stage1.toml $(SIGNOFF_FLAGS)
 	signoff run signoff/vg_stage2.toml $(SIGNOFF_FLAGS)
+
+# TEST-MODE CONTROLLER
+logic:
+	bash tests/logic/run.sh
+
+flow:
+	bash flow/run.sh
 
 # DESIGN AIDS
 gmid:

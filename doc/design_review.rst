@@ -143,7 +143,9 @@ Review of the revised plan
      - serious
      - The count and the datasheet's waits are to come from one continuous
        transient that switches as the tester does
-     - not built yet (the controller and its sequence bench), listed in
+     - the controller holds the count as its one parameter
+       ``SETTLE_CYCLES`` (Test-mode controller, Settle count). The sequence
+       bench that sets it is not built yet and is listed in
        ``signoff/pending``
    * - Device probes into a drawn stage fail, because its extracted devices
        are renumbered
