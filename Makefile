@@ -6,15 +6,16 @@ SPLIT_CORNERS := tt,ss_hot,ss_cold,ff_hot_low
 CROSSING_BENCHES := ac noise hd3 function dc testmode
 MISMATCH_BENCHES := ac dc testmode
 SIGNOFF_FLAGS ?=
+JOBS ?= $(shell nproc)
 
-.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split plots layout layout-plots logic flow
+.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split detector-law plots layout layout-plots logic flow sequence-sim
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # WHOLE CIRCUIT AT TYPICAL
-typical: setup layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 | head -n 1; done
+typical: setup layout sequence-sim
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
 
 # TESTS AND SIGN-OFF
 test: pytest stages signoff
@@ -22,7 +23,7 @@ test: pytest stages signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout sequence-sim
 	@signoff run $(CONFIG); status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -31,6 +32,11 @@ stages: layout
 	signoff run signoff/vg_stage2.toml $(SIGNOFF_FLAGS)
 
 # TEST-MODE CONTROLLER
+# The sequence transient co-simulates the controller with the tester's procedure.
+sequence-sim:
+	@mkdir -p build/sim
+	iverilog -g2012 -o build/sim/testmode_sequence benches/testmode_sequence.sv rtl/vg_testctl.sv
+
 logic:
 	bash tests/logic/run.sh
 
@@ -55,6 +61,11 @@ split: layout
 	@mkdir -p build
 	signoff sim crossings/frontamp_crossings.toml split --corner $(SPLIT_CORNERS) \
 		--samples 0 --out build/signoff/split | tee build/split.log
+
+detector-law: layout
+	@mkdir -p build
+	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone_emf=0.25,0.5,1.0 \
+		--out build/signoff/detector_law | tee build/detector_law.log
 
 plots:
 	$(PYTHON) -m vitrogain.datasheet

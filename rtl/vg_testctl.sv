@@ -1,7 +1,7 @@
 // Test-mode control of the front amplifier macro, in the core clock domain.
 
 module vg_testctl #(
-    parameter int SETTLE_CYCLES = 1000  // detector settling, 20 us at 50 MHz
+    parameter int SETTLE_CYCLES = 600  // detector settling, 12 us at 50 MHz
 ) (
     input  logic clk,
     input  logic rst_n,
