@@ -6,6 +6,10 @@ SPLIT_CORNERS := tt,ss_hot,ss_cold,ff_hot_low
 CROSSING_BENCHES := ac noise hd3 function dc testmode
 MISMATCH_BENCHES := ac dc testmode
 SIGNOFF_FLAGS ?=
+RUN ?= build/signoff/frontamp
+FIGURES ?= doc/figures
+# Outside doc/figures the table goes beside the figures, so that no committed file is touched.
+ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
 .PHONY: setup typical test pytest signoff stages gmid crossings mismatch split plots layout layout-plots
 
@@ -49,8 +53,12 @@ split: layout
 	signoff sim crossings/frontamp_crossings.toml split --corner $(SPLIT_CORNERS) \
 		--samples 0 --out build/signoff/split | tee build/split.log
 
+# A figure that can't be drawn still lets the others and the table be drawn, and fails the target.
 plots:
-	$(PYTHON) -m vitrogain.datasheet
+	@status=0; \
+	$(PYTHON) -m vitrogain.datasheet --run $(RUN) --out $(FIGURES) || status=1; \
+	$(PYTHON) -m vitrogain.electrical --run $(RUN) --out $(ELECTRICAL) || status=1; \
+	exit $$status
 
 # LAYOUT
 layout:

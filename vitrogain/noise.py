@@ -7,6 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from vitrogain.wrdata import read_table
+
 # GROUPS
 # Each pattern is matched against the instance path of a noise source, and the
 # first match wins. A drawn stage's extracted devices are renumbered, so they
@@ -24,6 +28,7 @@ GROUPS = (
     ("bias", r"xb\."),
     ("test mode", r"xt\."),
 )
+CURVE_COLUMNS = ["frequency", "onoise_spectrum", "inoise_spectrum", "onoise_rsp", "onoise_rsn"]
 SUFFIXES = re.compile(r"[._](1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
 
 
@@ -90,6 +95,24 @@ def noise_figure_db(shares):
     if shares["source"] <= 0:
         raise NoiseFileError("no noise from the source resistors")
     return 10 * math.log10(1 / shares["source"])
+
+
+# CURVE OVER FREQUENCY
+
+def read_curve(path):
+    """Frequency and noise figure in dB from the bench's sweep, on the same terms as nf_400m_db."""
+    # The figure is the total output noise over that of the two source resistors,
+    # which sit at the corner's temperature. Taking inoise against 4 k 290 K 100 ohm
+    # instead would move it by 10 log(T/290 K), up to 0.95 dB at the lock corners.
+    header, data = read_table(path, "noise curve", NoiseFileError, min_rows=2)
+    if header != CURVE_COLUMNS:
+        raise NoiseFileError(f"{path}: expected columns {' '.join(CURVE_COLUMNS)}, found {' '.join(header)}")
+    frequency, total, source = data[:, 0], data[:, 1], np.hypot(data[:, 3], data[:, 4])
+    if np.any(np.diff(frequency) <= 0):
+        raise NoiseFileError(f"{path}: frequency is not increasing")
+    if np.any(source <= 0) or np.any(total < source):
+        raise NoiseFileError(f"{path}: source noise is zero or above the total")
+    return frequency, 20 * np.log10(total / source)
 
 
 def main(argv=None):
