@@ -7,6 +7,10 @@ CROSSING_BENCHES := ac noise hd3 function dc testmode
 MISMATCH_BENCHES := ac dc testmode
 SIGNOFF_FLAGS ?=
 JOBS ?= $(shell nproc)
+RUN ?= build/signoff/frontamp
+FIGURES ?= doc/figures
+# Outside doc/figures the table goes beside the figures, so that no committed file is touched.
+ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
 .PHONY: setup typical test pytest signoff stages gmid crossings mismatch split detector-law plots layout layout-plots logic flow sequence-sim
 
@@ -67,8 +71,12 @@ detector-law: layout
 	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone_emf=0.25,0.5,1.0 \
 		--out build/signoff/detector_law | tee build/detector_law.log
 
+# A figure that can't be drawn still lets the others and the table be drawn, and fails the target.
 plots:
-	$(PYTHON) -m vitrogain.datasheet
+	@status=0; \
+	$(PYTHON) -m vitrogain.datasheet --run $(RUN) --out $(FIGURES) || status=1; \
+	$(PYTHON) -m vitrogain.electrical --run $(RUN) --out $(ELECTRICAL) || status=1; \
+	exit $$status
 
 # LAYOUT
 layout:
