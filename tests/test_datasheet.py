@@ -86,15 +86,22 @@ def test_ac_curves_read_and_rejected():
 
 
 # NOISE CURVE
+# The cases sit at 290 K, where the standard figure is total over source noise.
 # At 1 GHz the total is sqrt(2) times the two equal sources together: 3.01 dB.
 # At 400 MHz, 5 against 2 sqrt(2) gives 10 log(25/8), the figure of the
 # contributions file.
 
 def test_noise_curve_known_answer():
-    frequency, nf_db = noise.read_curve(SHEET / "noise_agree" / "noise_curve.txt")
+    frequency, nf_db = noise.read_curve(SHEET / "noise_agree" / "noise_curve.txt", 16.85)
     assert nf_db[2] == pytest.approx(10 * math.log10(2), abs=1e-9)
     assert nf_db[1] == pytest.approx(10 * math.log10(25 / 8), abs=1e-9)
     assert nf_db[0] > nf_db[1] > nf_db[2]
+
+
+def test_noise_curve_rescales_the_source_to_290_k():
+    # At 85 C the excess factor of 1 at 1 GHz grows by 358.15/290.
+    frequency, nf_db = noise.read_curve(SHEET / "noise_agree" / "noise_curve.txt", 85.0)
+    assert nf_db[2] == pytest.approx(10 * math.log10(1 + 358.15 / 290), abs=1e-9)
 
 
 def test_noise_curve_agrees_with_the_printed_figure():
@@ -114,7 +121,7 @@ def test_noise_curve_that_disagrees_fails():
 ])
 def test_noise_curve_rejected(name, message):
     with pytest.raises(noise.NoiseFileError, match=message):
-        noise.read_curve(SHEET / name)
+        noise.read_curve(SHEET / name, 16.85)
 
 
 # COMPRESSION

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from vitrogain.noise import NoiseFileError, device_path, group_shares, noise_figure_db, read_contributions
+from vitrogain.noise import (NoiseFileError, device_path, group_shares, main, noise_figure_db,
+                             read_contributions, run_temperature)
 
 CASES = "tests/cases/noise"
 
@@ -14,14 +15,42 @@ def write(tmp_path, text):
 
 
 # KNOWN ANSWER
-# Total 25e-18 V2/Hz, source 8e-18: F = 3.125, NF = 4.949 dB.
+# Total 25e-18 V2/Hz, source 8e-18: F = 3.125, NF = 4.949 dB with the source at 290 K.
+# At 85 C the source made 358.15/290 times its standard noise, so the excess
+# 2.125 grows by that ratio: F = 3.624, NF = 5.592 dB. At -40 C it shrinks.
 
 def test_noise_figure_known_answer():
     total, devices = read_contributions(f"{CASES}/two_sources.txt")
     assert total == pytest.approx(25e-18)
     shares = group_shares(total, devices)
     assert shares["source"] == pytest.approx(8 / 25)
-    assert noise_figure_db(shares) == pytest.approx(10 * math.log10(25 / 8), abs=1e-9)
+    assert noise_figure_db(shares, 16.85) == pytest.approx(10 * math.log10(25 / 8), abs=1e-9)
+
+
+@pytest.mark.parametrize("temperature, factor", [(85.0, 1 + 2.125 * 358.15 / 290),
+                                                 (-40.0, 1 + 2.125 * 233.15 / 290)])
+def test_noise_figure_refers_the_source_to_290_k(temperature, factor):
+    total, devices = read_contributions(f"{CASES}/two_sources.txt")
+    assert noise_figure_db(group_shares(total, devices), temperature) == pytest.approx(
+        10 * math.log10(factor), abs=1e-9)
+
+
+def test_run_temperature(tmp_path):
+    (tmp_path / "run.sp").write_text("deck\n.temp -40\n.end\n")
+    assert run_temperature(tmp_path) == -40.0
+    (tmp_path / "run.sp").write_text("deck\n.end\n")
+    with pytest.raises(NoiseFileError, match="one .temp"):
+        run_temperature(tmp_path)
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(NoiseFileError, match="no deck"):
+        run_temperature(tmp_path)
+
+
+def test_command_line_reads_the_deck_temperature(tmp_path, capsys):
+    (tmp_path / "noise_contributions.txt").write_text(open(f"{CASES}/two_sources.txt").read())
+    (tmp_path / "run.sp").write_text("deck\n.temp 85\n.end\n")
+    main([str(tmp_path / "noise_contributions.txt")])
+    assert f"nf_400m_db = {10 * math.log10(1 + 2.125 * 358.15 / 290):.4f}" in capsys.readouterr().out
 
 
 def test_groups_take_device_totals_only():
@@ -75,4 +104,4 @@ def test_missing_total(tmp_path):
 def test_no_source_noise(tmp_path):
     total, devices = read_contributions(write(tmp_path, "onoise_spectrum = 1e-9\nonoise_r.xdut.xs1.xrf1.rsky130 = 1e-9\n"))
     with pytest.raises(NoiseFileError, match="no noise from the source"):
-        noise_figure_db(group_shares(total, devices))
+        noise_figure_db(group_shares(total, devices), 27.0)

@@ -103,9 +103,10 @@ def bandwidth_3db(frequency, gain_db, reference_hz=REFERENCE_HZ):
 def noise_curve(folder):
     """The noise bench's curve, checked against the figure that the bench printed at 400 MHz."""
     try:
-        frequency, nf_db = noise.read_curve(Path(folder) / "noise_curve.txt")
+        temperature = noise.run_temperature(folder)
+        frequency, nf_db = noise.read_curve(Path(folder) / "noise_curve.txt", temperature)
         total, devices = noise.read_contributions(Path(folder) / "noise_contributions.txt")
-        printed = noise.noise_figure_db(noise.group_shares(total, devices))
+        printed = noise.noise_figure_db(noise.group_shares(total, devices), temperature)
     except noise.NoiseFileError as error:
         raise DatasheetError(str(error)) from None
     at_point = np.interp(np.log10(NOISE_POINT_HZ), np.log10(frequency), nf_db)

@@ -29,11 +29,26 @@ GROUPS = (
     ("test mode", r"xt\."),
 )
 CURVE_COLUMNS = ["frequency", "onoise_spectrum", "inoise_spectrum", "onoise_rsp", "onoise_rsn"]
+REFERENCE_K = 290.0                           # source temperature of the standard noise figure
 SUFFIXES = re.compile(r"[._](1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
 
 
 class NoiseFileError(ValueError):
     pass
+
+
+def run_temperature(folder):
+    """Circuit temperature in C from the .temp line of the run's deck."""
+    path = Path(folder) / "run.sp"
+    if not path.is_file():
+        raise NoiseFileError(f"{path}: no deck, so the run's temperature is unknown")
+    found = re.findall(r"(?im)^\.temp\s+(\S+)", path.read_text())
+    if len(found) != 1:
+        raise NoiseFileError(f"{path}: expected one .temp line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise NoiseFileError(f"{path}: unreadable temperature {found[0]!r}") from None
 
 
 def read_contributions(path):
@@ -90,20 +105,29 @@ def group_shares(total, devices):
     return shares
 
 
-def noise_figure_db(shares):
-    """10 log of total over source noise at the output, from the source's share."""
+def standard_factor(total_over_source, temperature_c):
+    """Noise factor with the source at 290 K, from a run whose source sat at the circuit's temperature.
+
+    The amplifier's own noise is what it is at the corner, but the source resistors
+    made 4kT R at the corner's T, so their share is rescaled to 290 K.
+    """
+    kelvin = temperature_c + 273.15
+    if kelvin <= 0:
+        raise NoiseFileError(f"temperature {temperature_c} C is below absolute zero")
+    return 1 + (total_over_source - 1) * kelvin / REFERENCE_K
+
+
+def noise_figure_db(shares, temperature_c):
+    """Standard noise figure from the source's share of the output noise at the run's temperature."""
     if shares["source"] <= 0:
         raise NoiseFileError("no noise from the source resistors")
-    return 10 * math.log10(1 / shares["source"])
+    return 10 * math.log10(standard_factor(1 / shares["source"], temperature_c))
 
 
 # CURVE OVER FREQUENCY
 
-def read_curve(path):
-    """Frequency and noise figure in dB from the bench's sweep, on the same terms as nf_400m_db."""
-    # The figure is the total output noise over that of the two source resistors,
-    # which sit at the corner's temperature. Taking inoise against 4 k 290 K 100 ohm
-    # instead would move it by 10 log(T/290 K), up to 0.95 dB at the lock corners.
+def read_curve(path, temperature_c):
+    """Frequency and standard noise figure in dB from the bench's sweep, on the same terms as nf_400m_db."""
     header, data = read_table(path, "noise curve", NoiseFileError, min_rows=2)
     if header != CURVE_COLUMNS:
         raise NoiseFileError(f"{path}: expected columns {' '.join(CURVE_COLUMNS)}, found {' '.join(header)}")
@@ -112,21 +136,24 @@ def read_curve(path):
         raise NoiseFileError(f"{path}: frequency is not increasing")
     if np.any(source <= 0) or np.any(total < source):
         raise NoiseFileError(f"{path}: source noise is zero or above the total")
-    return frequency, 20 * np.log10(total / source)
+    return frequency, 10 * np.log10(standard_factor((total / source) ** 2, temperature_c))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?")
+    parser.add_argument("--temp", type=float, default=None,
+                        help="circuit temperature in C (default: the .temp of run.sp beside the file)")
     args = parser.parse_args(argv)
-    path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise_contributions.txt"
+    path = Path(args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise_contributions.txt")
     try:
         total, devices = read_contributions(path)
+        temperature = run_temperature(path.parent) if args.temp is None else args.temp
     except NoiseFileError as error:
         sys.exit(f"noise: {error}")
     shares = group_shares(total, devices)
     try:
-        figure = noise_figure_db(shares)
+        figure = noise_figure_db(shares, temperature)
     except NoiseFileError as error:
         sys.exit(f"noise: {error}")
     print(f"nf_400m_db = {figure:.4f}")

@@ -1,0 +1,3 @@
+Noise case at the reference temperature
+.temp 16.85
+.end
