@@ -13,13 +13,23 @@ XMwsink wref ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 
 XMwref wref wref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA/um, well above threshold so that dVSG grows with temperature
 XMw nbref wref wsrc vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 50 uA at tt
 XRw vdd wsrc vss sky130_fd_pr__res_high_po w=1.41 l=34.3
-XMnref nbref nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit (10 uA/um)
+XMnref nbref nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA/um
 XMpsrc pb1 nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
 
+* NB1 TILT
+* A second output of the reference, less the share that XRsh takes at one VGS,
+* feeds the stage-1 tail alone. That share falls as VGS falls with temperature, so
+* the tail rises faster with temperature than pb1 does. The hot corner gains noise
+* figure and the cold one keeps its IIP3, while stage 2 and the bleeds stay on pb1.
+XMw1 nb1ref wref w1src vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ copy of XMw
+XRw1 vdd w1src vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRsh nb1ref vss vss sky130_fd_pr__res_high_po w=1.41 l=150
+XMn1ref nb1ref nb1ref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit, about 52 uA at tt
+
 * NB1 FILTER
 * 10 kohm and the stage-1 tail gates (about 3 pF) filter the reference's noise.
-XRnb1 nbref nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+XRnb1 nb1ref nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * FIXED PMOS REFERENCE
 * The detector and the OTA keep a plain copy of ibias, so that their bias does not move with the gain-tracking current.
