@@ -14,10 +14,11 @@ vsup vdd 0 dc {vdd}
 iib vdd ibias dc 50u
 
 * CONTROLLER AND TESTER
-* 50 MHz core clock with 0.2 ns edges. The controller's pins reach the macro through
-* a flop's output resistance.
+* 50 MHz core clock with 0.2 ns edges, sliced at VDD/2 with no unknown band, because
+* an X between two thresholds reads as a second rising edge. The controller's pins
+* reach the macro through a flop's output resistance.
 vclk clka 0 pulse(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
-.model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model to_pin dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
 .model procedure d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/testmode_sequence"]
 aclk [clka] [clkd] to_logic
