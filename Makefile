@@ -12,7 +12,7 @@ FIGURES ?= doc/figures
 # Outside doc/figures the table goes beside the figures, so that no committed file is touched.
 ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
-.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split detector-law plots layout layout-plots logic flow sequence-sim
+.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split detector-law plots layout layout-plots logic flow sequence-sim sequence-settling
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -40,6 +40,19 @@ stages: layout
 sequence-sim:
 	@mkdir -p build/sim
 	iverilog -g2012 -o build/sim/testmode_sequence benches/testmode_sequence.sv rtl/vg_testctl.sv
+
+# The detector's settling after each change, with waits of 30 us in place of the count
+# and 20 us after the tone.
+# It builds its own controller image, and sequence-sim restores the product's.
+sequence-settling: setup layout
+	@mkdir -p build/sim
+	iverilog -g2012 -Ptestmode_sequence.SETTLE_OVERRIDE=1500 -Ptestmode_sequence.TONE_WAIT_NS=20000 \
+		-o build/sim/testmode_sequence benches/testmode_sequence.sv rtl/vg_testctl.sv
+	signoff sim $(CONFIG) testmode_sequence --corner tt,ss_cold --samples 0 -j 2 \
+		--at count_cycles=1500 --at tone_wait=20u --out build/signoff/settling
+	$(PYTHON) -m vitrogain.sequence --settling build/signoff/settling/spec/testmode_sequence/tt \
+		build/signoff/settling/spec/testmode_sequence/ss_cold | tee build/settling.log
+	$(MAKE) sequence-sim
 
 logic:
 	bash tests/logic/run.sh

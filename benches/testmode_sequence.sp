@@ -6,7 +6,8 @@ Tester's whole test-mode procedure in one transient, with the controller's RTL
 * count_cycles must be at least the controller's SETTLE_CYCLES. A shorter run loses
 * the last reading, and its failed measure voids the run.
 .param count_cycles=600 read_time=2u tone_wait=3u
-.param t_stop={1u + 2*(count_cycles*20n + 200n) + 4*read_time + 2*(tone_wait + 100n) + 0.5u}
+.param settle_time={count_cycles*20n+200n} tone_time={tone_wait+100n}
+.param t_stop={1u + 2*settle_time + 4*read_time + 2*tone_time + 0.5u}
 .csparam t_stop={t_stop} read_time={read_time}
 
 * SUPPLY AND BIAS
@@ -75,6 +76,8 @@ meas tran t_entry when v(test_en)=0.9 rise=1
 meas tran t_select when v(det_sel)=0.9 rise=1
 meas tran t_ready_entry when v(ready)=0.9 rise=1
 meas tran t_ready_select when v(ready)=0.9 rise=2
+meas tran t_tone_on when v(tone_on)=0.9 rise=1
+meas tran t_tone_off when v(tone_on)=0.9 fall=1
 meas tran t_din0 when v(reading)=0.9 rise=1
 meas tran t_din when v(reading)=0.9 rise=2
 meas tran t_dout when v(reading)=0.9 rise=3
@@ -101,6 +104,16 @@ echo "dout0 = $&dout0" >> readings.txt
 echo "dout = $&dout" >> readings.txt
 echo "din_from = $&t_din" >> readings.txt
 echo "din_to = $&e_din" >> readings.txt
+
+* EVENTS
+echo "entry = $&t_entry" > events.txt
+echo "tone_on = $&t_tone_on" >> events.txt
+echo "select = $&t_select" >> events.txt
+echo "tone_off = $&t_tone_off" >> events.txt
+echo "din0_at = $&t_din0" >> events.txt
+echo "din_at = $&t_din" >> events.txt
+echo "dout_at = $&t_dout" >> events.txt
+echo "dout0_at = $&t_dout0" >> events.txt
 
 * WAVEFORMS
 linearize meter vin vout

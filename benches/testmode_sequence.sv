@@ -2,9 +2,10 @@
 `timescale 1ns/1ps
 
 module testmode_sequence #(
-    parameter int READ_NS      = 2000,  // one reading, 20 tone periods
-    parameter int TONE_WAIT_NS = 3000,  // after the tone is switched on or off
-    parameter int TONE_NS      = 100
+    parameter int READ_NS        = 2000,  // one reading, 20 tone periods
+    parameter int TONE_WAIT_NS   = 3000,  // after the tone is switched on or off
+    parameter int TONE_NS        = 100,
+    parameter int SETTLE_OVERRIDE = 0     // 0 keeps the controller's own count
 ) (
     input  logic clk,
     output logic test_en,
@@ -18,15 +19,29 @@ module testmode_sequence #(
     logic test_req;
     logic read_out;
 
-    vg_testctl controller (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .test_req (test_req),
-        .read_out (read_out),
-        .test_en  (test_en),
-        .det_sel  (det_sel),
-        .ready    (ready)
-    );
+    // CONTROLLER
+    // A long count, set only to measure how the detector settles, replaces the product's.
+    if (SETTLE_OVERRIDE == 0) begin : product
+        vg_testctl controller (
+            .clk      (clk),
+            .rst_n    (rst_n),
+            .test_req (test_req),
+            .read_out (read_out),
+            .test_en  (test_en),
+            .det_sel  (det_sel),
+            .ready    (ready)
+        );
+    end else begin : long_count
+        vg_testctl #(.SETTLE_CYCLES(SETTLE_OVERRIDE)) controller (
+            .clk      (clk),
+            .rst_n    (rst_n),
+            .test_req (test_req),
+            .read_out (read_out),
+            .test_en  (test_en),
+            .det_sel  (det_sel),
+            .ready    (ready)
+        );
+    end
 
     // ONE READING
     task automatic read_meter();

@@ -117,8 +117,51 @@ mu of 0.88 at 10 GHz on the drawn stages
   but neither the models nor the extraction include it. Fix: 3 ohm
   res_generic_po gate stoppers, which give 1.07 on the extracted netlist.
 
+Noise figure against a 290 K source
+-----------------------------------
+
+Each attempt below was run with ``signoff sim`` on the extracted stages at
+ss, 1.71 V, 85 C and at ss, 1.71 V, -40 C, with power at tt, on 2026-12-24.
+
+Noise figure taken with the source at the corner's temperature
+  The noise bench divided the total output noise by that of the two source
+  resistors, which ngspice runs at the circuit's temperature. At 85 C the
+  source then makes 23% more noise than the 290 K of the standard
+  definition, and the figure read 5.84 dB. Referred to 290 K it is 6.54 dB,
+  over the 6.5 dB row (4.63 dB at -40 C). A resistor's own ``temp`` does not
+  help, because ngspice ran a 50 ohm source given ``temp=16.85`` at 317 K.
+  Fix: the post script rescales the source's share from the deck's ``.temp``
+  to 290 K, and the datasheet's curve does the same.
+
+Attempt 1, stage-1 tail 5.6% higher at every corner
+  The nb1 unit went from 5 to 4.72 um. The noise figure at 85 C fell to
+  6.44 dB, but the gain at -40 C rose to 17.84 dB, IIP3 from the transistor
+  HD3 fell to -4.90 dBm, and power rose to 31.56 mW. The noise and IIP3 rows held by only 0.06
+  and 0.10 dB.
+
+Attempt 2, the whole reference tilted
+  A resistor from the reference's NMOS diode to ground takes a share that
+  falls with temperature, so pb1 and nb1 both rose at 85 C and fell at -40 C.
+  The noise figure at 85 C was 6.44 dB, but stage 2's current fell 9% at
+  -40 C and its HD3 rose to -51.8 dBc, so IIP3 fell to -5.25 dBm and missed
+  its -5 dBm row.
+
+Attempt 3, the stage-1 tail alone tilted
+  A second output of the reference, with that shunt, feeds only the nb1
+  unit, and stage 2 stays on pb1. The noise figure at 85 C is 6.42 dB, IIP3
+  at -40 C rose to -4.66 dBm, the gain at -40 C is 17.31 dB and power at tt
+  is 31.84 mW. This is the design as built.
+
 Test mode
 ---------
+
+Settle count read twice a clock in the sequence bench
+  The first sequence transient raised ``ready`` 6 us after each change, half
+  the controller's 12 us. The clock's analog-to-digital bridge had an unknown
+  band between 30% and 70% of VDD, and in Verilog both 0 to X and X to 1 are
+  rising edges. With that short wait, the gain read 1.44 dB off at ss and
+  -40 C (0.04 dB at tt), which shows the failing case of the review's finding
+  on the settle count. Fix: the bridge slices at VDD/2 with no unknown band.
 
 Detector coupling too slow
   With 2 pF and 2 Mohm (4 us) at the detector gates, slow common-mode steps

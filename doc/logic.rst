@@ -83,7 +83,7 @@ Every register is cleared by the reset.
      - 1 each
      - the macro's pins
    * - ``remaining``
-     - ceil(log2(``SETTLE_CYCLES``)), 10 at 1000
+     - ceil(log2(``SETTLE_CYCLES``)), 10 at 600
      - cycles left in the settle count, loaded with ``SETTLE_CYCLES`` - 1 on
        each change
    * - ``ready``
@@ -95,15 +95,19 @@ Settle count
 
 The count is the parameter ``SETTLE_CYCLES``, whose default in the RTL is the
 only place where its value is held. The counter's width follows from it, and
-the testbench and the flow take it from there. It stands at 1000 cycles
-(20 us at 50 MHz) for now. The product value is to come from one continuous
-transistor-level transient of the test-mode sequence at ss and cold, which is
-not run yet and is listed in ``signoff/pending``. The design review (review of
-the revised plan, on the controller's settle count) found that a change of
-``det_sel`` needs 7.3 us (tt) to 8.9 us (ss, -40 C) to settle within 10 uV,
-and the architecture (Receive front amplifier architecture, Test mode)
-estimates about 11 us at ss and cold, so 20 us is expected to cover it. A new value is one edit of the
-default, and must be at least 1.
+the testbench, the flow and the sequence transient take it from there. It
+stands at 600 cycles (12 us at 50 MHz).
+
+The value comes from one continuous transient of the tester's procedure on
+the transistors (``benches/testmode_sequence.sp``), run with both waits held
+at 30 us at tt and at ss, 1.71 V, -40 C with high resistors and capacitors.
+A 2 us reading taken from a given moment lies within 10 uV of its settled
+value from 8.46 us after entry into test mode and 7.91 us after a change of
+``det_sel`` at ss and -40 C (6.87 and 6.45 us at tt), and from 1.31 us after
+the tone is switched. The count adds 42% to the slowest of these. The
+``testmode_sequence`` row keeps the whole procedure at this count within 1 dB
+at every corner. A new value is one edit of the default, and must be at
+least 1.
 
 Verification
 ------------
@@ -161,9 +165,9 @@ after 2,000,000 cycles.
      - 514
      - 1,098
      - 0
-   * - 1000 (the RTL's default)
+   * - 600 (the RTL's default)
      - 60
-     - 31,214
+     - 19,114
      - 9
      - 30
      - 0

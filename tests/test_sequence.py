@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from vitrogain.readout import ReadoutError
-from vitrogain.sequence import main, read_waveforms, sequence_figures, tone_gain
+from vitrogain.sequence import (main, read_waveforms, sequence_figures, settling_figures, settling_time,
+                                tone_gain, window_averages)
 
 CASES = Path(__file__).parent / "cases" / "sequence"
 STEP = 10e-9
@@ -99,3 +100,54 @@ def test_command_line(tmp_path, capsys):
     (tmp_path / "sequence.txt").write_text("time vin vout\n")
     assert main([str(tmp_path)]) == 1
     assert "sequence:" in capsys.readouterr().err
+
+
+# SETTLING
+# A reading that starts t after a step of 100 uV decaying with tau = 1 us averages
+# 100 uV e^(-t/tau) (tau/2 us)(1 - e^(-2)) over its 2 us, which falls to 10 uV at
+# t = tau ln(10 (1 - e^(-2)) / 2) = 1.4619 us.
+
+def step_record(tau=1e-6, step=2e-9, length=20e-6, change_at=5e-6, amplitude=100e-6):
+    time = np.arange(0, length, step)
+    meter = np.where(time < change_at, 0.0, 250e-6 + amplitude * np.exp(-(time - change_at) / tau))
+    return time, meter
+
+
+def test_settling_known_answer():
+    time, meter = step_record()
+    starts, averages = window_averages(time, meter)
+    settle = settling_time(starts, averages, 5e-6, 15e-6, 250e-6)
+    assert settle == pytest.approx(1e-6 * math.log(10 * (1 - math.exp(-2)) / 2), abs=4e-9)
+
+
+def test_settling_scales_with_tau():
+    short = settling_time(*window_averages(*step_record(tau=0.5e-6)), 5e-6, 15e-6, 250e-6)
+    long = settling_time(*window_averages(*step_record(tau=1e-6)), 5e-6, 15e-6, 250e-6)
+    assert long > short > 0
+
+
+def test_unsettled_reading_rejected():
+    time, meter = step_record(tau=5e-6)
+    starts, averages = window_averages(time, meter)
+    with pytest.raises(ReadoutError, match="not settled"):
+        settling_time(starts, averages, 5e-6, 9e-6, 250e-6)
+
+
+def test_reading_before_change_rejected():
+    starts, averages = window_averages(*step_record())
+    with pytest.raises(ReadoutError, match="before its change"):
+        settling_time(starts, averages, 5e-6, 4e-6, 250e-6)
+
+
+def test_non_uniform_waveform_rejected():
+    time, meter = step_record()
+    time[10] += 1e-9
+    with pytest.raises(ReadoutError, match="uniform"):
+        window_averages(time, meter)
+
+
+def test_settling_needs_every_event(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "events.txt").write_text("entry = 1e-6\ntone_on = 3e-6\n")
+    with pytest.raises(ReadoutError, match="missing din0_at, din_at, select"):
+        settling_figures(tmp_path)

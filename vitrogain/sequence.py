@@ -65,6 +65,55 @@ def sequence_figures(folder, resolution=None):
     }
 
 
+# SETTLING
+# Each change is followed by the reading that it leads to: entry by the
+# no-tone input reading, and so on.
+CHANGES = (("entry", "din0"), ("tone_on", "din"), ("select", "dout"), ("tone_off", "dout0"))
+READ_TIME = 2e-6
+TOLERANCE_V = 10e-6
+
+
+def window_averages(time, meter, width=READ_TIME):
+    """Average of the meter over [t, t + width] for every sample t that has a whole window."""
+    time = np.asarray(time, dtype=float)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if np.any(np.abs(np.diff(time) - step) > 0.02 * step):
+        raise ReadoutError("the waveform is not on a uniform time grid")
+    samples = int(round(width / step))
+    if samples < 1 or samples >= len(time):
+        raise ReadoutError(f"a {width:.3g} s reading does not fit the waveform")
+    sums = np.concatenate([[0.0], np.cumsum(meter)])
+    return time[: len(time) - samples], (sums[samples:-1] - sums[: len(time) - samples]) / samples
+
+
+def settling_time(time, averages, change_at, reading_at, settled, tolerance=TOLERANCE_V):
+    """First moment after a change from which every reading up to reading_at lies within tolerance."""
+    if reading_at <= change_at:
+        raise ReadoutError(f"reading at {reading_at:.4g} s comes before its change at {change_at:.4g} s")
+    span = (time >= change_at) & (time <= reading_at)
+    if not np.any(span):
+        raise ReadoutError(f"no reading starts between {change_at:.4g} and {reading_at:.4g} s")
+    outside = np.flatnonzero(np.abs(averages[span] - settled) > tolerance)
+    if len(outside) and outside[-1] == np.count_nonzero(span) - 1:
+        raise ReadoutError(f"the reading at {reading_at:.4g} s is not settled within {tolerance:.3g} V")
+    first = time[span][outside[-1] + 1] if len(outside) else time[span][0]
+    return first - change_at
+
+
+def settling_figures(folder):
+    folder = Path(folder)
+    events = read_readings(folder / "events.txt",
+                           required=tuple(name for pair in CHANGES for name in (pair[0], pair[1] + "_at")))
+    values = read_readings(folder / "readings.txt", required=READINGS)
+    header, data = read_table(folder / "sequence.txt", "sequence waveform", ReadoutError, min_rows=3)
+    if header[:2] != ["time", "meter"]:
+        raise ReadoutError(f"{folder / 'sequence.txt'}: expected time and meter first, found {header[:2]}")
+    starts, averages = window_averages(data[:, 0], data[:, 1])
+    return {f"settle_{change}_us": 1e6 * settling_time(starts, averages, events[change],
+                                                       events[reading + "_at"], values[reading])
+            for change, reading in CHANGES}
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -72,7 +121,19 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--resolution", type=float, default=None,
                         help="meter resolution in volts, applied to every reading")
+    parser.add_argument("--settling", nargs="+", metavar="FOLDER",
+                        help="print the settling after each change in these run folders instead")
     args = parser.parse_args(argv)
+
+    if args.settling:
+        try:
+            for folder in args.settling:
+                for name, value in settling_figures(folder).items():
+                    print(f"{Path(folder).name}: {name} = {value:.3f}")
+        except ReadoutError as failure:
+            print(f"sequence: {failure}", file=sys.stderr)
+            return 1
+        return 0
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
