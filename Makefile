@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/frontamp.toml
-BENCHES := ac noise hd3 function power testmode testmode_open testmode_floating stability startup dc
+BENCHES := ac noise hd3 function power testmode testmode_open testmode_floating stability startup dc model
 CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_hot_low,ff_cold_rhigh
 SPLIT_CORNERS := tt,ss_hot,ss_cold,ff_hot_low
 CROSSING_BENCHES := ac noise hd3 function dc testmode
