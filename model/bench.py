@@ -355,20 +355,20 @@ def assemble(first, second, parts, temperature):
 
 # BENCH
 
-def environment():
+def signoff_environment():
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
         raise ModelError(f"{', '.join(missing)} not set; the model runs under signoff")
     return {name: os.environ[name] for name in ENVIRONMENT}
 
 
-def run(env, root):
-    directory = Path(env["SIGNOFF_DIR"])
-    temperature = float(env["SIGNOFF_TEMP"])
-    vdd = float(env["SIGNOFF_VDD"])
-    gates = load_gates(env["SIGNOFF_NETLIST"])
-    values = {"SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
-              "ROOT": root, "LOAD_GATE_P": gates[0], "LOAD_GATE_N": gates[1]}
+def run(environment, root):
+    directory = Path(environment["SIGNOFF_DIR"])
+    temperature = float(environment["SIGNOFF_TEMP"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    gates = load_gates(environment["SIGNOFF_NETLIST"])
+    values = {name: environment[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    values |= {"ROOT": root, "LOAD_GATE_P": gates[0], "LOAD_GATE_N": gates[1]}
 
     # STAGE 1
     run_deck("model_stage1", render(template(root, "model_stage1"), values), directory)
@@ -485,7 +485,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        figures, amplifier, curves, drive_ohms = run(environment(), Path.cwd())
+        figures, amplifier, curves, drive_ohms = run(signoff_environment(), Path.cwd())
         details = report(amplifier, curves, drive_ohms)
     except (ModelError, RecordError, TwoPortError, OSError) as error:
         sys.exit(f"model: {error}")
