@@ -175,7 +175,7 @@ model_amp           the whole amplifier with ``benches/fixture.inc``, AC gain
 ==================  =============================================================
 
 ``model_stage1``, ``model_stage2``, ``model_tone`` and ``model_amp`` are
-templates in ``benches/``. One run takes about 27 CPU seconds at one corner,
+templates in ``benches/``. One run takes 27 to 34 CPU seconds at one corner,
 of which the tones take 17.
 
 It prints ``gain_db`` (the model's), ``gain_transistor_db``, ``gain_err_db``,
