@@ -76,8 +76,9 @@ Bleed 2         4kT G (gamma (1 - G RB) + G RB)       out
 Here F = (gm2 + gmb2) Rdeg, and G = gm_bleed / (1 + gm_bleed RB) is bleed 2's
 transconductance behind RB.
 
-The source and the devices are at the corner's temperature, as in the noise
-testbench. Induced gate noise is left out.
+The devices are at the corner's temperature and the source at 290 K, as the
+standard noise figure defines it and as the noise testbench's figure is
+referred. Induced gate noise is left out.
 
 For distortion each stage is y = a1 x + a2 x^2 + a3 x^3 about its operating
 point, in differential volts. The fitted curvature is kept and a1 is set to

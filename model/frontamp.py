@@ -11,6 +11,7 @@ LOAD_OHMS = 500.0                             # each half of the 1 kohm load
 LOAD_FARADS = 150e-15                         # each side
 INPUT_OHMS = 100.0                            # differential reference of the input power
 NOISE_FLOOR_DBM_HZ = -174.0                   # kT at 290 K
+REFERENCE_K = 290.0                           # the source's temperature in the noise figure
 NODES = ("in", "x1", "g2", "out")
 
 
@@ -235,12 +236,13 @@ class FrontAmp:
         s = 2j * math.pi * frequency
         first, coupling, second = self.stage1, self.coupling, self.stage2
         four_kt = 4 * BOLTZMANN * (self.temperature + 273.15)
+        four_kt_source = 4 * BOLTZMANN * REFERENCE_K
         degeneration = second.degeneration()
         source_follower = (second.gm + second.gmb) * degeneration
         bleed = second.bleed_transconductance()
         load = second.load
         return {
-            "source": ("in", None, four_kt / SOURCE_OHMS),
+            "source": ("in", None, four_kt_source / SOURCE_OHMS),
             "Rf": ("in", "x1", four_kt / first.rf),
             "gate stopper": ("x1", None, four_kt * first.r_stopper * first.gm ** 2),
             "pair 1": ("x1", None, four_kt * first.gamma_pair * first.gm),
