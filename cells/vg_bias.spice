@@ -18,14 +18,15 @@ XMpsrc pb1 nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 
 XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
 
 * NB1 TILT
-* A second output of the reference, less the share that XRsh takes at one VGS,
-* feeds the stage-1 tail alone. That share falls as VGS falls with temperature, so
-* the tail rises faster with temperature than pb1 does. The hot corner gains noise
-* figure and the cold one keeps its IIP3, while stage 2 and the bleeds stay on pb1.
+* A second output of the reference, less the share that XRsh takes across the
+* diode, feeds the stage-1 tail alone. That share falls with temperature, mostly
+* because XRsh rises with it in the kit's res_high_po model, so the tail rises
+* faster than pb1 does. The hot corner gains noise figure and the cold one keeps
+* its IIP3, while stage 2 and the bleeds stay on pb1.
 XMw1 nb1ref wref w1src vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ copy of XMw
 XRw1 vdd w1src vss sky130_fd_pr__res_high_po w=1.41 l=20
 XRsh nb1ref vss vss sky130_fd_pr__res_high_po w=1.41 l=150
-XMn1ref nb1ref nb1ref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit, about 52 uA at tt
+XMn1ref nb1ref nb1ref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit, about 54 uA at tt
 
 * NB1 FILTER
 * 10 kohm and the stage-1 tail gates (about 3 pF) filter the reference's noise.
