@@ -13,7 +13,7 @@ FIGURES ?= doc/figures
 # Outside doc/figures the table goes beside the figures, so that no committed file is touched.
 ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
-.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split detector-law plots layout layout-plots logic flow sequence-sim sequence-settling
+.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split bias-tilt detector-law plots layout layout-plots logic flow sequence-sim sequence-settling
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -79,6 +79,11 @@ split: layout
 	@mkdir -p build
 	signoff sim crossings/frontamp_crossings.toml split --corner $(SPLIT_CORNERS) \
 		--samples 0 --out build/signoff/split | tee build/split.log
+
+bias-tilt:
+	@mkdir -p build
+	signoff sim crossings/frontamp_crossings.toml bias_tilt --corner tt,ss_hot,ss_cold,ff_cold \
+		--samples 0 --out build/signoff/bias_tilt | tee build/bias_tilt.log
 
 detector-law: layout
 	@mkdir -p build

@@ -63,7 +63,7 @@ xamp inp inn outp outn ibias test_en det_sel tone det_out det_ref vdd 0 vg_front
 .control
 set num_threads=1
 option reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17
-save inp inn outp outn det_out det_ref test_en det_sel ready reading
+save inp inn outp outn det_out det_ref test_en det_sel ready reading tone_on
 
 * WHOLE PROCEDURE
 * The co-simulated controller runs once a deck, so the reference gain is the tone's own

@@ -1,18 +1,21 @@
 .subckt vg_bias ibias nb1 pb1 vg2 pbl vrep vsns nbd vdd vss
 
 * INPUT DIODE
-XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA
+XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, wide for the copies' VDsat
 
 * GAIN-TRACKING REFERENCE
 * Forty units of a dense PMOS diode over Rw run at about dVSG/Rw, so nb1
 * and pb1 rise with temperature and fall with the poly corner. That holds
 * gm R in the first stage, whose gain would otherwise spread with the gm of a
 * fixed current. The cell is PMOS so that its drain sits on an NMOS diode,
-* because a PMOS diode at ss and -40 C left the NMOS cell under 0.1 V.
-XMwsink wref ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, copy of the input diode
-XMwref wref wref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA/um, well above threshold so that dVSG grows with temperature
+* because a PMOS diode at ss and -40 C left the NMOS cell under 0.1 V. The sink and
+* its diode are 8 um wide, because at 2 um the sink sat in triode at every corner
+* and the reference, and with it the gain, followed VDD (1.4 dB from 1.71 to
+* 1.89 V at ss and -40 C).
+XMwsink wref ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, copy of the input diode
+XMwref wref wref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6 uA/um, above threshold so that dVSG grows with temperature
 XMw nbref wref wsrc vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ 50 uA at tt
-XRw vdd wsrc vss sky130_fd_pr__res_high_po w=1.41 l=34.3
+XRw vdd wsrc vss sky130_fd_pr__res_high_po w=1.41 l=19.5
 XMnref nbref nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA/um
 XMpsrc pb1 nbref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pb1 unit itself
@@ -24,9 +27,9 @@ XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=
 * faster than pb1 does. The hot corner gains noise figure and the cold one keeps
 * its IIP3, while stage 2 and the bleeds stay on pb1.
 XMw1 nb1ref wref w1src vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ copy of XMw
-XRw1 vdd w1src vss sky130_fd_pr__res_high_po w=1.41 l=20
-XRsh nb1ref vss vss sky130_fd_pr__res_high_po w=1.41 l=150
-XMn1ref nb1ref nb1ref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit, about 54 uA at tt
+XRw1 vdd w1src vss sky130_fd_pr__res_high_po w=1.41 l=9
+XRsh nb1ref vss vss sky130_fd_pr__res_high_po w=1.41 l=100
+XMn1ref nb1ref nb1ref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit, about 50 uA at tt
 
 * NB1 FILTER
 * 10 kohm and the stage-1 tail gates (about 3 pF) filter the reference's noise.
@@ -34,7 +37,7 @@ XRnb1 nb1ref nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * FIXED PMOS REFERENCE
 * The detector and the OTA keep a plain copy of ibias, so that their bias does not move with the gain-tracking current.
-XMpsink pbu ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 uA, copy of the input diode
+XMpsink pbu ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, copy of the input diode
 XMpuref pbu pbu vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DETECTOR REFERENCE

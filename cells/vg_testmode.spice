@@ -21,10 +21,12 @@ XMI5N sout sout_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.2
 XMI5P sout sout_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TONE BIAS AND T-SWITCH
-XMTBP tbp ten_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ divider off in normal mode
-XRTB1 tbp tone vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kohm, tone pin near VDD/2 with 22 uA
-XRTB2 tone tbn vss sky130_fd_pr__res_high_po w=0.35 l=39.2
-XMTBN tbn ten vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pin floats in normal mode, so at entry the divider must recharge the board's
+* DC block. 4 kohm a side does it in 2 us with 1 nF, inside the settle count.
+XMTBP tbp ten_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ divider off in normal mode
+XRTB1 tbp tone vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ 4 kohm, tone pin near VDD/2 with 225 uA in test mode
+XRTB2 tone tbn vss sky130_fd_pr__res_high_po w=1.41 l=16.1
+XMTBN tbn ten vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT1N tone ten tmid vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ PMOS three times wider, both halves conduct across the 1.1 Vpp tone
 XMT1P tone ten_b tmid vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 XMTS tmid ten_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt holds the middle at vss when off
