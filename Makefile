@@ -87,7 +87,7 @@ bias-tilt:
 
 detector-law: layout
 	@mkdir -p build
-	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone_emf=0.25,0.5,1.0 \
+	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone_emf=0.5,0.75,1.0 \
 		--out build/signoff/detector_law | tee build/detector_law.log
 
 # A figure that can't be drawn still lets the others and the table be drawn, and fails the target.

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from vitrogain.readout import (GAIN_RANGE_DB, SHIFT_RANGE_V, ReadoutError, check_gain,
+from vitrogain.readout import (GAIN_RANGE_DB, SHIFT_RANGE_V, ReadoutError, check_gain, check_rounding,
                                check_shifts, detector_gain, gain_db, gain_error_db, main,
-                               quantise, read_readings, measured_gain_db)
+                               measured_gain_db, quantise, read_readings, rounding_bound_db)
 
 CASES = Path(__file__).parent / "cases" / "readout"
 
@@ -185,3 +185,27 @@ def test_command_line_fails_on_bad_file(name, capsys):
     out = capsys.readouterr()
     assert "gain_err_db" not in out.out
     assert "readout:" in out.err
+
+
+# METER ROUNDING
+# 100 uV in and 250 uV out on a 10 uV meter: the gain can move by
+# 10 log((260 x 110)/(240 x 90))/2 = 0.61 dB. 50 uV and 125 uV give 1.23 dB.
+
+def test_rounding_bound_known_answer():
+    assert rounding_bound_db(100e-6, 250e-6, 10e-6) == pytest.approx(
+        10 * math.log10(260 * 110 / (240 * 90)) / 2, abs=1e-9)
+    assert rounding_bound_db(250e-6, 100e-6, 10e-6) == pytest.approx(
+        rounding_bound_db(100e-6, 250e-6, 10e-6), abs=1e-12)
+    assert rounding_bound_db(100e-6, 250e-6, None) == 0.0
+    assert rounding_bound_db(10e-6, 250e-6, 10e-6) == math.inf
+
+
+def test_rounding_inside_tolerance_passes():
+    check_rounding(0.0, -100e-6, 0.0, -250e-6, 10e-6)
+
+
+@pytest.mark.parametrize("readings", [(0.0, -50e-6, 0.0, -125e-6), (0.0, -125e-6, 0.0, -50e-6)])
+def test_rounding_beyond_tolerance_rejected(readings):
+    with pytest.raises(ReadoutError, match="finer meter"):
+        check_rounding(*readings, 10e-6)
+    check_rounding(*readings, 1e-6)

@@ -14,6 +14,7 @@ READINGS = ("din0", "din", "dout0", "dout")
 # at any corner, crossing or mismatch sample, widened by the 1 dB test-mode tolerance.
 SHIFT_RANGE_V = (50e-6, 1.4e-3)
 GAIN_RANGE_DB = (13.9, 18.5)
+ROUNDING_LIMIT_DB = 1.0                       # the test-mode tolerance
 
 
 class ReadoutError(ValueError):
@@ -95,6 +96,26 @@ def check_shifts(din0, din, dout0, dout, shift_range=SHIFT_RANGE_V, resolution=N
                                f"square-law range of {low * 1e6:.0f} to {high * 1e6:.0f} uV")
 
 
+def rounding_bound_db(shift_in, shift_out, resolution):
+    """Largest gain error that the meter's rounding alone can cause, each shift off by one step."""
+    if resolution is None or resolution == 0:
+        return 0.0
+    if shift_in <= resolution or shift_out <= resolution:
+        return math.inf
+    span = ((shift_out + resolution) * (shift_in + resolution)
+            / ((shift_out - resolution) * (shift_in - resolution)))
+    return 10 * math.log10(span) / 2
+
+
+def check_rounding(din0, din, dout0, dout, resolution, limit_db=ROUNDING_LIMIT_DB):
+    """Refuse shifts so small against the meter's step that rounding alone could cost the tolerance."""
+    din0, din, dout0, dout = (quantise(value, resolution) for value in (din0, din, dout0, dout))
+    bound = rounding_bound_db(din0 - din, dout0 - dout, resolution)
+    if bound > limit_db:
+        raise ReadoutError(f"with {resolution * 1e6:g} uV steps the rounding alone can move the gain by "
+                           f"{bound:.2f} dB, more than {limit_db:g} dB; use a finer meter")
+
+
 def check_gain(value_db, gain_range=GAIN_RANGE_DB):
     """Refuse a gain that no working amplifier can have, such as one from swapped readings."""
     low, high = gain_range
@@ -107,6 +128,7 @@ def measured_gain_db(values, resolution=None, shift_range=SHIFT_RANGE_V, gain_ra
     """Gain from four readings, after both plausibility checks."""
     readings = [values[name] for name in READINGS]
     check_shifts(*readings, shift_range=shift_range, resolution=resolution)
+    check_rounding(*readings, resolution)
     measured = gain_db(*readings, resolution=resolution)
     check_gain(measured, gain_range)
     return measured
