@@ -121,10 +121,12 @@ Second review
      - ``startup`` row, every corner
    * - The HD3 target of -48 dBc contradicts the IIP3 and SFDR targets
      - moderate
-     - The model that judges IIP3 and SFDR is not built yet. From the
-       transistor HD3 at 300 mVppd out, IIP3 = Pin + (|HD3| - 9.5 dB)/2 is
-       -3.2 dBm at tt and -8.9 dBm at ss and -40 C, where the gain is 21 dB
-     - open, listed in ``signoff/pending`` under iip3_from_hd3
+     - The first cut's IIP3 from the transistor HD3 at 300 mVppd out was
+       -3.2 dBm at tt and -8.9 dBm at ss and -40 C, where the gain was
+       21 dB. The linearity repair in the revised plan below mended it, and
+       the model now judges the stretch rows iip3 and sfdr
+     - project row iip3_transistor, and the model's stretch rows iip3 and
+       sfdr (``model`` bench, every corner)
 
 Review of the revised plan
 --------------------------
@@ -141,12 +143,14 @@ Review of the revised plan
        never switches ``det_sel`` mid-run, where a change needs 7.3 us (tt)
        to 8.9 us (ss, -40 C) to settle within 10 uV
      - serious
-     - The count and the datasheet's waits are to come from one continuous
-       transient that switches as the tester does
-     - the controller holds the count as its one parameter
-       ``SETTLE_CYCLES`` (Test-mode controller, Settle count). The sequence
-       bench that sets it is not built yet and is listed in
-       ``signoff/pending``
+     - The count (600 cycles, 12 us) and the datasheet's waits come from
+       one continuous transient of the tester's procedure, run with long
+       waits at tt and at ss, 1.71 V, -40 C with high R and C
+       (``make sequence-settling``). With an accidental count of half that,
+       the gain read 1.44 dB off at ss and -40 C
+     - project row ``testmode_sequence``: the whole procedure in one
+       transient at every corner, with the controller's RTL co-simulated
+       and each reading taken when ``ready`` rises
    * - Device probes into a drawn stage fail, because its extracted devices
        are renumbered
      - serious
@@ -158,9 +162,11 @@ Review of the revised plan
    * - A DC sweep of stage 2 moves only its common mode, so a model fitted
        to it has no differential transfer
      - serious
-     - The model's stage-2 coefficients are to come from short transients
-       well above the coupling corner
-     - not built yet (the model), listed in ``signoff/pending``
+     - The model's stage-2 coefficients come from 10 MHz tones at four
+       amplitudes, fitted on harmonics 1 to 5, and stage 1's from slow
+       current ramps
+     - ``model`` bench at every corner (``model_agreement`` row), and
+       ``tests/test_model.py`` (synthetic cubic fit)
    * - A patch to a drawn stage's schematic no longer changes what is
        simulated, so it plants no fault
      - serious
@@ -208,8 +214,9 @@ sim`` at the lock corners and crossings.
      - moderate
      - The pair is 408 um, at gm/ID 12.2, where fT gm/ID is 98.5% of its
        peak. The noise figure rose by about 0.3 dB, and at ss, 85 C with low
-       resistors it misses the 5.9 dB target of the re-balance (listed in
-       ``signoff/pending``)
+       resistors it missed the 5.9 dB target of the re-balance. Referred to
+       a 290 K source it later missed the specification's 6.5 dB there
+       (``failures.rst``, Noise figure against a 290 K source)
      - ``noise`` row, ``make crossings``, ``sizing.rst``
    * - The VG2 generator's shift resistor could push its copy into triode at
        ff, 1.71 V and 85 C, so stage 2 would run above eight times its copy
@@ -246,3 +253,72 @@ sim`` at the lock corners and crossings.
      - None. The fault already leaves the amplifier without a signal path,
        and the datasheet states the behaviour
      - not simulated
+
+Review of the stage-1 tail tilt
+-------------------------------
+
+Referred to a 290 K source, the noise figure missed its row at ss, 85 C,
+and the stage-1 tail was given a reference branch of its own that rises
+faster with temperature than pb1 (``failures.rst``, Noise figure against a
+290 K source). The change, the noise figure's new reference and the
+tester's procedure with the controller were reviewed by hand arithmetic
+from the netlists, the kit's model files and two operating-point sweeps,
+by a reviewer who had no part in them. Each finding was then run with
+``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 40 27
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The reference's NMOS sink (2 um) sat in triode at every corner, with
+       0.1 to 0.24 V of VDS against 0.28 to 0.42 V of VDsat, so the
+       reference followed VDD. At ss, -40 C and 1.89 V the gain was
+       18.72 dB, over the gain_ceiling row
+     - serious
+     - The input diode, the sink, the fixed PMOS reference's sink and the
+       reference's PMOS diode are 8 um wide, and Rw, Rw1 and Rsh were
+       refitted. The sink now has 0.22 V of VDS at ss and -40 C, the nb1
+       unit moves 5% from 1.71 to 1.89 V (42% before), and the gain there is
+       17.85 dB
+     - ``make bias-tilt``, the ``ac`` and ``hd3`` benches at ss_cold with
+       ``--at vdd=1.89``, every row at the lock corners
+   * - The readout's highest accepted gain (18.5 dB) had lost its 1 dB of
+       room over the highest gain at any corner and crossing
+     - moderate
+     - The gain range is taken again from the lock corners and crossings of
+       the refitted design, widened by 1 dB at each end
+     - ``tests/test_readout.py``, ``make crossings``
+   * - In normal mode the tone pin floats, and at entry its 20 kohm divider
+       recharged the 1 nF board block with a 20 us time constant, so the
+       tone at the input still grew between Din and Dout. The sequence read
+       0.47 dB high at ss and 85 C
+     - serious
+     - The divider is 4 kohm a side (2 us with 1 nF, 225 uA in test mode
+       only). The sequence then reads within 0.17 dB at ss and 85 C
+     - project row ``testmode_sequence``, every corner
+   * - A 10 uV meter against shifts of 50 uV and 125 uV can move the gain
+       by 1.23 dB by rounding alone, and the readout accepted them
+     - moderate
+     - The readout refuses readings whose rounding alone could move the
+       gain by more than 1 dB at the meter's resolution, and the datasheet
+       recommends 1 uV
+     - ``tests/test_readout.py``
+   * - The stage-1 tail keeps only 0.11 V above VDsat at ss, 85 C and
+       1.71 V, against about 0.19 V before the tilt
+     - minor
+     - None needed. HD3 and IIP3 hold at every corner and crossing
+     - ``hd3`` row, project row iip3_transistor
+   * - The power row held by 0.16 mW with the first tilt
+     - minor
+     - With the refitted reference the tail at tt is lower, and power is
+       30.7 mW
+     - ``power`` row
+   * - The tilt was credited to the diode's VGS, but most of it comes from
+       the rising resistance of XRsh in the kit's res_high_po model
+     - minor
+     - The comment in ``vg_bias`` says so
+     - reading of ``cells/vg_bias.spice``

@@ -149,8 +149,22 @@ Attempt 2, the whole reference tilted
 Attempt 3, the stage-1 tail alone tilted
   A second output of the reference, with that shunt, feeds only the nb1
   unit, and stage 2 stays on pb1. The noise figure at 85 C is 6.42 dB, IIP3
-  at -40 C rose to -4.66 dBm, the gain at -40 C is 17.31 dB and power at tt
-  is 31.84 mW. This is the design as built.
+  at -40 C rose to -4.66 dBm, the gain at -40 C was 17.31 dB and power at
+  tt 31.84 mW.
+
+Reference that followed VDD
+  The review of the tilt found the reference's 2 um NMOS sink in triode at
+  every corner, so the reference, and the tilted tail most of all, followed
+  VDD. At ss, -40 C and 1.89 V, which no lock corner or crossing runs, the
+  gain was 18.72 dB, over the gain_ceiling row. Fix: the input diode, its
+  three copies and the reference's PMOS diode are 8 um wide, and Rw, Rw1
+  and Rsh were refitted with ``make bias-tilt``. At ss, -40 C the nb1 unit
+  now moves from 38.0 to 39.8 uA between 1.71 and 1.89 V, and the gain
+  there is 17.85 dB. At the lock corners the noise figure is 6.26 dB at
+  worst (ss, 85 C), IIP3 from HD3 -4.11 dBm at worst (ss, -40 C), the gain
+  15.85 to 18.05 dB and power 30.7 mW, on the extracted stages. At ss, 85 C
+  with low resistors the noise figure is still 6.70 dB, over the 6.5 dB
+  row, and ``signoff/pending`` lists it.
 
 Test mode
 ---------
@@ -162,6 +176,13 @@ Settle count read twice a clock in the sequence bench
   rising edges. With that short wait, the gain read 1.44 dB off at ss and
   -40 C (0.04 dB at tt), which shows the failing case of the review's finding
   on the settle count. Fix: the bridge slices at VDD/2 with no unknown band.
+
+Tone level still rising after entry
+  In normal mode the tone pin floats. At entry its 20 kohm bias divider
+  recharged the 1 nF board block with a 20 us time constant, so the tone
+  reaching the input grew by 7% between the Din and Dout readings, and the
+  sequence read 0.47 dB high at ss and 85 C. Fix: the divider is 4 kohm a
+  side, which recharges the block in 2 us, within the settle count.
 
 Detector coupling too slow
   With 2 pF and 2 Mohm (4 us) at the detector gates, slow common-mode steps

@@ -183,7 +183,8 @@ counts in ``unknown_outputs``, which was 0.
 
 The planted fault ``settle_no_restart`` (``tests/faults/``) reloads the count
 only once it has run out, so a change during a count does not restart it.
-On a patched copy the logic testbench reports 8134 failures and the row
+In the faults check of the whole sign-off run the logic testbench reports
+4770 failures on the patched copy, and the row
 ``logic_bench`` is missed.
 
 Physical flow
@@ -220,11 +221,11 @@ missing report or a line that does not parse is a failure.
      - Corner
      - Row
    * - ``setup_slack_ns``
-     - 13.06 ns
+     - 12.64 ns
      - slow
      - at least 0
    * - ``hold_slack_ns``
-     - 0.191 ns
+     - 0.308 ns
      - fast
      - at least 0
    * - ``violations``
@@ -232,9 +233,11 @@ missing report or a line that does not parse is a failure.
      -
      - at most 0
 
-The routed block holds 134 cells (19 flops, 35 buffers from timing repair)
-with 1200 um2 of cell area. Under ``signoff sim`` the flow took 79 s of wall
-time and 1.6 CPU minutes, and two runs gave the same figures.
+The figures are from the whole sign-off run (``make signoff``, 2026-12-24)
+with the product count of 600 cycles. With an earlier count of 1000 the
+routed block held 134 cells (19 flops, 35 buffers from timing repair) with
+1200 um2 of cell area, the flow took 79 s of wall time and 1.6 CPU minutes
+under ``signoff sim``, and two runs gave the same figures.
 
 Commands
 --------

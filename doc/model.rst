@@ -197,45 +197,46 @@ File                       Columns
 Results
 -------
 
-We ran ``signoff sim signoff/frontamp.toml model`` at the four lock corners
-with the extracted stages, and the ``noise`` and ``hd3`` benches beside it at
-the same corners for the transistor columns.
+The figures below come from the ``model``, ``noise`` and ``hd3`` benches of
+the whole sign-off run (``make signoff``, 2026-12-24) at the four lock
+corners, with the extracted stages. Both noise figures have the source at
+290 K.
 
 =========  =======  ========  ========  =====  =========  =========  ========
 Corner     Gain dB  Error dB  NF dB     IIP3   P1dB dBm   SFDR dB    x1 pole
                                         dBm                          GHz
 =========  =======  ========  ========  =====  =========  =========  ========
-tt         16.21    0.0011    5.61      -3.83  -13.47     49.7       3.29
-ss_hot     15.74    0.0008    5.92      -4.91  -14.55     48.8       2.43
-ss_cold    17.54    0.0018    5.35      -4.69  -14.32     49.3       2.85
-ff_cold    17.07    0.0010    5.28      -3.57  -13.21     50.1       4.59
+tt         16.20    0.0011    5.72      -3.82  -13.46     49.6       3.29
+ss_hot     16.46    0.0006    6.34      -5.87  -15.51     47.9       2.52
+ss_cold    18.05    0.0016    4.57      -4.61  -14.24     49.9       2.91
+ff_cold    15.85    0.0012    5.00      -4.14  -13.77     49.9       4.26
 =========  =======  ========  ========  =====  =========  =========  ========
 
 =========  ==============  ====================  ==================  ===================
 Corner     NF, model (dB)  NF, noise bench (dB)  IIP3, model (dBm)   IIP3 from HD3 (dBm)
 =========  ==============  ====================  ==================  ===================
-tt         5.61            5.52                  -3.83               -2.89
-ss_hot     5.92            5.84                  -4.91               -3.63
-ss_cold    5.35            5.27                  -4.69               -4.76
-ff_cold    5.28            5.19                  -3.57               -2.83
+tt         5.72            5.63                  -3.82               -2.90
+ss_hot     6.34            6.26                  -5.87               -4.03
+ss_cold    4.57            4.50                  -4.61               -4.11
+ff_cold    5.00            4.90                  -4.14               -3.36
 =========  ==============  ====================  ==================  ===================
 
 The model meets ``model_agreement`` by a wide margin at every corner,
 because its terms are fitted to the same extracted stages. It leaves out the
 test-mode block and the wire loads of ``vg_core``, and the error of 0.002 dB
-at most bounds their effect together with that of the fits. Its noise figure reads 0.08 to 0.09 dB above the noise
-bench. The ``iip3`` stretch row is met at every corner, narrowly at ss_hot,
-and the ``sfdr`` stretch row only at ff_cold.
+at most bounds their effect together with that of the fits. Its noise
+figure reads 0.07 to 0.10 dB above the noise bench. The ``iip3`` stretch
+row is missed at ss_hot (-5.87 dBm) and met at the other corners, and the
+``sfdr`` stretch row is missed at every corner (47.9 to 49.9 dB).
 
-The model's IIP3 is up to 1.3 dB below the estimate from the transistor HD3
-at 300 mVppd, except at ss_cold where the two agree. We have not traced the
-gap. The memoryless cubics and stage 2's fit at 10 MHz are the first
-suspects. In the model, stage 2 carries 49% (ss_cold) to 71% (ss_hot) of the
-third-order term, once referred to the input by stage 1's gain squared.
+The model's IIP3 is 0.5 to 1.8 dB below the estimate from the transistor
+HD3 at 300 mVppd. We have not traced the gap. The memoryless cubics and
+stage 2's fit at 10 MHz are the first suspects. The gap is widest at
+ss_hot.
 
-Noise at tt is shared as follows: source 27.5%, pair 1 30.5%, Rf 8.3%,
+Noise at tt is shared as follows: source 26.8%, pair 1 30.8%, Rf 8.4%,
 pair 2 8.1%, RS and RT 5.4%, bleed 2 4.7%, Rg 3.4%, bleed 1 3.2%, load
-2.8%, gate stopper 2.5%, RD 2.3% and RL 1.4%. The copies give both NMOS
+2.9%, gate stopper 2.5%, RD 2.3% and RL 1.4%. The copies give both NMOS
 pairs a channel noise factor of 2.2 to 2.3 at every corner.
 
 Planted fault
@@ -244,7 +245,8 @@ Planted fault
 ``tests/faults/vg2_source_width.patch`` types the VG2 generator's source in
 ``vg_bias`` as W=6.75 for W=67.5. vg2 falls by about 0.3 V, the stage-2 pair
 runs at about a seventh of its current and the model's gain falls to
-10.4 dB at tt, 9.3 dB at ss_hot, 10.2 dB at ss_cold and 11.8 dB at ff_cold.
+10.3 to 11.0 dB over the four corners (faults check of the whole sign-off
+run).
 The project row ``model_gain`` holds the model's gain to the specification's
 12 dB, and the fault entry names it. The model still fits at every corner
 under the fault, so the row fails on a figure and not on a crash.

@@ -232,7 +232,7 @@ def active_inductor(run, path):
     axis.set_ylim(bottom=max(g.max() for _, _, g in curves) - 20)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("V(outp,outn)/V(inp,inn) (dB)")
-    axis.set_title(f"Active inductor at tt, model and {source}")
+    axis.set_title("Active inductor, tt")
     axis.legend(title="-3 dB bandwidth")
     finish(plt, figure, (axis,), path)
 

@@ -173,9 +173,15 @@ def summarise(row, entries, lock_corners):
     return line
 
 
+# The logic and flow benches simulate no netlist, only the controller's RTL.
+RTL_BENCHES = {"logic": "RTL", "flow": "RTL, stock flow"}
+
+
 def bench_source(run, bench):
     if bench == "model":
         return "model"
+    if bench in RTL_BENCHES:
+        return RTL_BENCHES[bench]
     folders = sorted(path for path in (Path(run) / "spec" / bench).glob("*") if path.is_dir())
     if not folders:
         raise TableError(f"{Path(run) / 'spec' / bench}: no run folders for the bench's values")
@@ -251,7 +257,8 @@ def list_table(lines):
 
 
 def extracted_text(run):
-    cells = sorted({cell for folder in (Path(run) / "spec").glob("*/*") if folder.is_dir()
+    cells = sorted({cell for folder in (Path(run) / "spec").glob("*/*")
+                    if folder.is_dir() and folder.parent.name not in RTL_BENCHES
                     for cell in extracted_cells(folder)})
     if not cells:
         return "No block of this run comes from its layout."
@@ -268,9 +275,6 @@ def document(run, config, command):
         "   Do not edit it by hand.",
         "",
         f"   {command}",
-        "",
-        "Electrical characteristics",
-        "==========================",
         "",
         "Min and max are taken over the corners that each row names, or over its "
         "mismatch samples, and Typ is the value at tt. " + extracted_text(run) + " "

@@ -1,6 +1,6 @@
 # vitrogain_frontamp
 
-A wideband, linear receive front amplifier for a copper and optical network-link chip, as a hard analog IP on SKY130. It gives 16.2 dB of differential pin gain at typical (15.7 to 17.5 dB over the corners), flat from 10 MHz to past 800 MHz, with a resistive 100 ohm differential input match and no inductor. A test mode lets a production tester check the gain at 10 MHz with one tone and a DC voltmeter. It replaces a narrowband, inductively matched input stage.
+A wideband, linear receive front amplifier for a copper and optical network-link chip, as a hard analog IP on SKY130. It gives about 16 dB of differential pin gain, flat from 10 MHz to past 800 MHz, with a resistive 100 ohm differential input match and no inductor. A test mode lets a production tester check the gain at 10 MHz with one tone and a DC voltmeter, paced by a small controller in the core domain. It replaces a narrowband, inductively matched input stage.
 
 ```
  tone ─[T-switch]─Cinj─Rinj─┐
@@ -14,55 +14,71 @@ A wideband, linear receive front amplifier for a copper and optical network-link
                      reference detector ─► det_ref
  ibias ─► vg_bias: gain-tracking reference, VG2, VOCM = VDD/3, replica + OTA ─► pbl
  test_en, det_sel ─► decode ─► switch drives
+ clk, rst_n, test_req, read_out ─► vg_testctl ─► test_en, det_sel, ready   (core domain)
 ```
 
-The first stage is an NMOS pair with resistive shunt feedback, whose feedback resistor sets the input resistance. The second stage is AC-coupled, source degenerated, and loaded by PMOS active inductors: a diode-connected PMOS whose gate is reached through a series resistor, with a MIM capacitor from gate to supply. A half-size replica of one second-stage half, closed by an OTA onto the bleed gates, holds the output common mode at VDD/3, and the midpoint of the second stage's output resistor returns to the replica node so that the loop corrects the stage too. The stage currents follow a reference that rises with temperature and falls with the poly corner, which holds the first stage's gm R. Every block is hand-written SPICE in `cells/`, one block a file, and both gain stages are drawn by `layout/vg_stages.py` (see [doc/layout.rst](doc/layout.rst)). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The first stage is an NMOS pair with resistive shunt feedback, whose feedback resistor sets the input resistance. The second stage is AC-coupled, source degenerated, and loaded by PMOS active inductors: a diode-connected PMOS whose gate is reached through a series resistor, with a MIM capacitor from gate to supply. A half-size replica of one second-stage half, closed by an OTA onto the bleed gates, holds the output common mode at VDD/3, and the midpoint of the second stage's output resistor returns to the replica node so that the loop corrects the stage too. The stage currents follow a reference that rises with temperature and falls with the poly corner, and the first stage's tail has a branch of its own that rises faster, which holds the noise figure at 85 C. Every block is hand-written SPICE in `cells/`, one block a file, and both gain stages are drawn by `layout/vg_stages.py` (see [doc/layout.rst](doc/layout.rst)). The test-mode controller is SystemVerilog in `rtl/` ([doc/logic.rst](doc/logic.rst)), and a behavioural model in `model/` ([doc/model.rst](doc/model.rst)) judges the stretch rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Worst figure over the four corners of the specification (tt; ss at 1.71 V and 85 C; ss at 1.71 V and -40 C; ff at 1.89 V and -40 C, with the resistor and capacitor corners) and, where the row says so, over ten fixed-seed mismatch samples at tt. Every figure comes from the extracted layout of both gain stages (capacitance only), simulated with `vg_bias` and `vg_testmode` from their schematics, which signoff reports as "on the schematic" because those two blocks are not drawn. None comes from the model, which is not built yet.
+Worst figure over the four corners of the specification (tt; ss at 1.71 V and 85 C; ss at 1.71 V and -40 C; ff at 1.89 V and -40 C, with the resistor and capacitor corners) and, where the row says so, over ten fixed-seed mismatch samples at tt. The transistor figures come from the extracted layout of both gain stages (capacitance only), simulated with `vg_bias` and `vg_testmode` from their schematics, which signoff reports as "on the schematic" because those two blocks are not drawn. The `model.*` figures come from the behavioural model, fitted at each corner to the same extracted stages. `logic.*` and `flow.*` come from the controller's RTL in Icarus and from the stock OpenROAD flow, which times its own slow and fast corners with a 5% derate. Rows below `flow_violations` are the project's own.
 
-Run: `signoff run signoff/frontamp.toml` on 2026-12-24, verdict SIGNOFF OPEN, in 10.7 minutes on eight cores (78 CPU minutes). The open items are the model, the logic and its flow, listed in `signoff/pending`. `signoff run signoff/vg_stage1.toml` and `signoff/vg_stage2.toml` end SIGNOFF PASS. The schematic column comes from `signoff sim signoff/frontamp.toml ... --schematic` on the same day, with the stages' wiring left out.
+Run: `make signoff` (`signoff run signoff/frontamp.toml`) on 2026-12-24, verdict SIGNOFF PASS, in 25.3 minutes of wall time on eight cores (142 CPU minutes), with the three planted faults caught. `signoff run signoff/vg_stage1.toml` and `signoff/vg_stage2.toml` end SIGNOFF PASS. The datasheet's electrical table (`doc/electrical.rst`) and curves are drawn from this run by `make plots`.
 
-| Row | Figure | Limit | Worst, extracted | At | Typical | Worst, schematic |
-| --- | --- | --- | --- | --- | --- | --- |
-| gain | ac.gain_100m_db | at least 12 dB | 15.7 dB | ss_hot | 16.2 dB | 15.8 dB (ss_hot) |
-| flatness | ac.flat_dev_db | at most 3 dB | 1.37 dB | ss_cold | 0.8 dB | 0.886 dB (ss_cold) |
-| peaking | ac.peaking_db | at most 1.5 dB | 0.0194 dB | ss_cold | 0.00896 dB | 0.0113 dB (ss_cold) |
-| s11 | ac.s11_max_db | at most -10 dB | -16.4 dB | ss_hot | -29.8 dB | -17.6 dB (ss_hot) |
-| noise_figure | noise.nf_400m_db | at most 6.5 dB | 5.84 dB | ss_hot | 5.52 dB | 5.87 dB (ss_hot) |
-| hd3 | hd3.hd3_dbc | at most -40 dBc | -52.7 dBc | ss_hot | -55.1 dBc | -52.9 dBc (ss_hot) |
-| testmode | testmode.gain_err_db | at most 1 dB | 0.152 dB | ss_hot | 0.149 dB | 0.223 dB (tt) |
-| power | power.power_mw | at most 32 mW, tt only | 30.5 mW | tt | 30.5 mW | 30.6 mW (tt) |
-| function_tt, function | function.gain_db | at least 12 dB | 15.7 dB | ss_hot | 16.2 dB | 15.7 dB (ss_hot) |
-| gain_mismatch | ac.gain_100m_db | at least 12 dB | 16.0 dB | tt, sample 5 | | 16.0 dB (tt sample 10) |
-| s11_mismatch | ac.s11_max_db | at most -10 dB | -28.0 dB | tt, sample 6 | | -28.1 dB (tt sample 10) |
-| testmode_mismatch | testmode.gain_err_db | at most 1 dB | 0.325 dB | tt, sample 10 | | 0.265 dB (tt sample 6) |
-| stability | stability.mu_min | at least 1 | 1.07 | ss_cold | 1.1 | 1.26 (ss_cold) |
-| cm_loop | stability.cm_pm_deg | at least 45 deg | 85.5 deg | ff_cold | 86.4 deg | 85.4 deg (ff_cold) |
-| startup | startup.settle_us | at most 10 us | 2.94 us | ss_cold | 2.7 us | 2.9 us (ss_cold) |
-| testmode_open (project) | testmode_open.gain_err_db | at most 1 dB | 0.309 dB | ss_cold | 0.149 dB | 0.295 dB (ss_hot) |
-| testmode_floating (project) | testmode_floating.gain_err_db | at most 1 dB | 0.364 dB | ff_cold | 0.0535 dB | 0.411 dB (ss_cold) |
-| load_overdrive (project) | dc.load_overdrive_v | at least 0.2 V | 0.252 V | ss_cold | 0.545 V | 0.252 V (ss_cold) |
-| output_cm (project) | dc.ocm_err_mv | at most 25 mV | 3.75 mV | ss_cold | 1.14 mV | 4.31 mV (ss_cold) |
-| output_cm_mismatch (project) | dc.ocm_err_mv | at most 25 mV | 14.4 mV | tt, sample 3 | | 8.26 mV (tt sample 4) |
-| iip3_transistor (project) | hd3.iip3_est_dbm | at least -5 dBm | -4.76 dBm | ss_cold | -2.89 dBm | -4.54 dBm (ss_cold) |
-| gain_ceiling (project) | ac.gain_100m_db | at most 18.5 dB | 17.5 dB | ss_cold | 16.2 dB | 17.6 dB (ss_cold) |
-| model_agreement, iip3, sfdr | model.* | | not built | | | |
-| logic_bench, logic_reset, flow_* | logic.*, flow.* | | not built | | | |
+| Row | Figure | Limit | Worst | At | Typical (tt) |
+| --- | --- | --- | --- | --- | --- |
+| gain | ac.gain_100m_db | at least 12 dB | 15.8 dB | ff_cold | 16.2 dB |
+| flatness | ac.flat_dev_db | at most 3 dB | 1.35 dB | ss_cold | 0.8 dB |
+| peaking | ac.peaking_db | at most 1.5 dB | 0.0192 dB | ss_cold | 0.00896 dB |
+| s11 | ac.s11_max_db | at most -10 dB | -18.3 dB | ss_hot | -29.9 dB |
+| noise_figure | noise.nf_400m_db | at most 6.5 dB | 6.26 dB | ss_hot | 5.63 dB |
+| hd3 | hd3.hd3_dbc | at most -40 dBc | -53.4 dBc | ss_hot | -55.1 dBc |
+| testmode | testmode.gain_err_db | at most 1 dB | 0.183 dB | ff_cold | 0.0691 dB |
+| power | power.power_mw | at most 32 mW | 30.7 mW | tt | 30.7 mW |
+| iip3 | model.iip3_dbm | at least -5 dBm (stretch) | -5.87 dBm | ss_hot | -3.82 dBm |
+| sfdr | model.sfdr_db | at least 50 dB (stretch) | 47.9 dB | ss_hot | 49.6 dB |
+| function_tt | function.gain_db | at least 12 dB | 16.2 dB | tt | 16.2 dB |
+| function | function.gain_db | at least 12 dB | 15.8 dB | ff_cold | 16.2 dB |
+| gain_mismatch | ac.gain_100m_db | at least 12 dB | 16.1 dB | tt sample 5 |  |
+| s11_mismatch | ac.s11_max_db | at most -10 dB | -28 dB | tt sample 6 |  |
+| testmode_mismatch | testmode.gain_err_db | at most 1 dB | 0.205 dB | tt sample 3 |  |
+| stability | stability.mu_min | at least 1 | 1.07  | ss_cold | 1.1  |
+| cm_loop | stability.cm_pm_deg | at least 45 deg | 85.5 deg | ss_cold | 86.3 deg |
+| startup | startup.settle_us | at most 10 us | 2.87 us | ss_cold | 2.68 us |
+| model_agreement | model.gain_err_db | at most 0.5 dB | 0.00163 dB | ss_cold | 0.00111 dB |
+| logic_bench | logic.failures | at most 0 | 0  | tt | 0  |
+| logic_reset | logic.unknown_outputs | at most 0 | 0  | tt | 0  |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 12.6 ns | tt | 12.6 ns |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.308 ns | tt | 0.308 ns |
+| flow_violations | flow.violations | at most 0 | 0  | tt | 0  |
+| testmode_open | testmode_open.gain_err_db | at most 1 dB | 0.54 dB | ss_hot | 0.148 dB |
+| testmode_floating | testmode_floating.gain_err_db | at most 1 dB | 0.281 dB | ff_cold | 0.245 dB |
+| testmode_sequence | testmode_sequence.gain_err_db | at most 1 dB | 0.137 dB | ss_hot | 0.027 dB |
+| load_overdrive | dc.load_overdrive_v | at least 0.2 V | 0.252 V | ss_cold | 0.545 V |
+| output_cm | dc.ocm_err_mv | at most 25 mV | 4.31 mV | ss_cold | 1.14 mV |
+| output_cm_mismatch | dc.ocm_err_mv | at most 25 mV | 6.75 mV | tt sample 6 |  |
+| iip3_transistor | hd3.iip3_est_dbm | at least -5 dBm | -4.11 dBm | ss_cold | -2.9 dBm |
+| model_gain | model.gain_db | at least 12 dB | 15.8 dB | ff_cold | 16.2 dB |
+| gain_ceiling | ac.gain_100m_db | at most 18.5 dB | 18.1 dB | ss_cold | 16.2 dB |
+| compression | compression.p1db_dbm | at least -15 dBm (stretch) | -15.8 dBm | ss_hot | -14 dBm |
 
-The stages' own rows, on their extracted layouts at tt, ss_hot and ff_cold, are in `doc/layout.rst`. The crossings of the corners' ranges are in `doc/crossings.rst`, and 100 mismatch samples in `doc/mismatch.rst`. The noise figure at ss, 85 C with low resistors (6.11 dB) meets the specification but not the 5.9 dB that the re-balance aimed at, which `signoff/pending` lists.
+The stretch rows `iip3`, `sfdr` and `compression` gate nothing and are missed at ss_hot (and `sfdr` at every corner): the model's IIP3 there is -5.87 dBm, 1.8 dB below the estimate from the transistor HD3 (`doc/model.rst`), and an SFDR of 50 dB over 1 GHz needs both a higher IIP3 and a noise figure near 4 dB. The noise figure is referred to a 290 K source. At the crossing of ss, 1.71 V and 85 C with low resistors it is 6.70 dB, over the 6.5 dB row, which `signoff/pending` lists with its three attempts in `doc/failures.rst`. The other crossings are in `doc/crossings.rst`, and the stages' own rows in `doc/layout.rst`.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
-| `make typical` | installs the Python packages, then draws the gain stages, then runs every bench of the whole circuit at typical and prints its figures (`signoff sim`, extracted stages) |
+| `make typical` | installs the Python packages, draws the gain stages, builds the co-simulated controller, then runs every bench at typical in parallel on all cores and prints every figure with its row and limit (`signoff sim`, extracted stages) |
 | `make test` | the Python tests, then `make layout`, the two stage configurations and `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending` |
+| `make plots` | the datasheet's curves and electrical table from the last whole run (`RUN=`, `FIGURES=` for other folders) |
 | `make crossings` | ac, noise, hd3, function, dc and testmode at the crossings of the corners' ranges, outside CI (results in doc/crossings.rst) |
 | `make mismatch` | ac, dc and testmode over 100 fixed-seed mismatch samples at tt, outside CI (results in doc/mismatch.rst) |
-| `make split` | each stage's own HD3 and the stage-2 pair's headroom at tt, ss_hot, ss_cold and ff_hot_low (results in doc/sizing.rst) |
-| `make gmid`, `make plots` | the gm/ID tables and their plot, and the datasheet's curves from the last whole run |
+| `make split` | each stage's own HD3 and the stage-2 pair's headroom at four places (results in doc/sizing.rst) |
+| `make bias-tilt` | the stage-1 tail's and pb1's reference currents at the four corners, from `vg_bias` alone |
+| `make sequence-settling` | the test-mode sequence with 30 us waits at tt and ss_cold, and the detector's settling after each change, which sets the controller's count |
+| `make detector-law` | the testmode bench at three tone levels, for the detector's square-law range |
+| `make logic`, `make flow` | the controller's testbenches in Icarus, and the stock OpenROAD flow on sky130hd |
+| `make gmid` | the gm/ID tables and their plot |
 | `make layout`, `make layout-plots` | draws both gain stages into `build/gds/` with gdstk, and plots them into `doc/figures/` |
 | `make stages` | `make layout`, then `signoff run` on `signoff/vg_stage1.toml` and `signoff/vg_stage2.toml`: DRC, LVS, extraction and each stage's own row at three corners |
 
@@ -72,17 +88,20 @@ The stages' own rows, on their extracted layouts at tt, ss_hot and ff_cold, are 
 
 The project needs `signoff`, the machine's sign-off command, which runs the benches at every corner and mismatch sample, holds each figure to its row and plants the faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-It also needs ngspice, Magic, Netgen and KLayout (through signoff), the SKY130 kit under `$PDK_ROOT`, make, and Python 3.11 with numpy, pytest, matplotlib and gdstk (`requirements.txt`).
+It also needs ngspice (with its Icarus co-simulation library), Magic, Netgen and KLayout (through signoff), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, make, and Python 3.11 with numpy, pytest, matplotlib and gdstk (`requirements.txt`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | `vg_stage1`, `vg_stage2`, `vg_ail`, `vg_bias`, `vg_testmode`, `vg_core` (the four leaves with vrep and vsns as ports) and the top `vg_frontamp` |
-| `benches/` | plain ngspice decks, one a bench |
+| `benches/` | plain ngspice decks, one a bench, and the tester's procedure for the sequence transient |
+| `rtl/` | the test-mode controller `vg_testctl` |
+| `flow/` | the script, configuration and constraints that run the controller through the stock flow |
+| `model/` | the behavioural model and its command bench |
 | `layout/` | the gdstk script that draws `vg_stage1` and `vg_stage2`, and the plot of each |
-| `vitrogain/` | gm/ID table builder, detector readout, noise, spectrum and two-port measurements, datasheet plots |
+| `vitrogain/` | gm/ID table builder, detector readout, sequence, noise, spectrum, compression and two-port measurements, flow report reader, datasheet plots and table |
 | `signoff/` | the configurations of the amplifier and of each drawn stage, the locked limits and the pending list |
-| `tests/` | tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, sizing, layout, crossings, mismatch, design review and design failures |
-| `crossings/` | the crossing corners and the distortion-split bench for `make crossings` and `make split` |
+| `tests/` | tests of the Python code, the controller's testbenches in `tests/logic/`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, sizing, layout, model, logic, crossings, mismatch, design review and design failures |
+| `crossings/` | the crossing corners and the design-aid benches for `make crossings`, `make split` and `make bias-tilt` |
