@@ -24,6 +24,7 @@ typical: setup layout sequence-sim
 
 # TESTS AND SIGN-OFF
 test: pytest stages signoff
+	$(MAKE) plots FIGURES=build/figures
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -69,7 +69,7 @@ The stretch rows `iip3`, `sfdr` and `compression` gate nothing and are missed at
 | Command | What it does |
 | --- | --- |
 | `make typical` | installs the Python packages, draws the gain stages, builds the co-simulated controller, then runs every bench at typical in parallel on all cores and prints every figure with its row and limit (`signoff sim`, extracted stages) |
-| `make test` | the Python tests, then `make layout`, the two stage configurations and `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending` |
+| `make test` | the Python tests, then `make layout`, the two stage configurations and `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending` and draws the datasheet's curves and table from that run into `build/figures/` |
 | `make plots` | the datasheet's curves and electrical table from the last whole run (`RUN=`, `FIGURES=` for other folders) |
 | `make crossings` | ac, noise, hd3, function, dc and testmode at the crossings of the corners' ranges, outside CI (results in doc/crossings.rst) |
 | `make mismatch` | ac, dc and testmode over 100 fixed-seed mismatch samples at tt, outside CI (results in doc/mismatch.rst) |
