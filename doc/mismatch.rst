@@ -7,8 +7,12 @@ extracted layouts and ``vg_bias`` and ``vg_testmode`` from their schematics.
 Each finger of a drawn device draws its own mismatch. CI runs the first ten
 of the same samples.
 
-Results of ``make mismatch`` on 2026-12-24 (37 minutes on eight cores). Every
-sample meets its row.
+Results of ``make mismatch`` on 2026-12-24 (37 minutes on eight cores), run
+before the stage-1 tail got its own reference branch and before the tone
+bias divider went to 4 kohm. Every sample met its row. The 100 samples have
+not been run again since those changes. The ten samples of the whole
+sign-off run after them give a worst gain of 16.07 dB, S11 of -27.97 dB,
+test-mode error of 0.21 dB and output common-mode error of 6.75 mV.
 
 ==================  ====================  =========  ========  =========  ==============
 Row                 Limit                 Mean       Sigma     Worst      Sample
