@@ -52,8 +52,8 @@ sequence-settling: setup layout
 		-o build/sim/testmode_sequence benches/testmode_sequence.sv rtl/vg_testctl.sv
 	signoff sim $(CONFIG) testmode_sequence --corner tt,ss_cold --samples 0 -j 2 \
 		--at count_cycles=1500 --at tone_wait=20u --out build/signoff/settling
-	$(PYTHON) -m vitrogain.sequence --settling build/signoff/settling/spec/testmode_sequence/tt \
-		build/signoff/settling/spec/testmode_sequence/ss_cold | tee build/settling.log
+	$(PYTHON) -m vitrogain.sequence --settling build/signoff/settling/spec/testmode_sequence/*/ \
+		> build/settling.log && cat build/settling.log
 	$(MAKE) sequence-sim
 
 logic:
