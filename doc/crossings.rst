@@ -3,8 +3,8 @@ Crossings
 
 The corners of the specification pair slow transistors with high resistors
 and fast transistors with low ones. ``make crossings`` runs the shortest
-benches once more at the crossings of those ranges, outside CI, on the
-schematic. The corners are in ``crossings/frontamp_crossings.toml``.
+benches once more at the crossings of those ranges, outside CI. The
+corners are in ``crossings/frontamp_crossings.toml``.
 
 ==============  =======  =====  ======  ==========
 Crossing        Process  VDD    Temp    R and C
@@ -13,28 +13,36 @@ ss_cold_rlow    ss       1.71   -40 C   low
 ss_hot_rlow     ss       1.71   85 C    low
 ff_hot_low      ff       1.71   85 C    high
 ff_cold_rhigh   ff       1.89   -40 C   high
+ss_cold_vhigh   ss       1.89   -40 C   high
 ==============  =======  =====  ======  ==========
 
-Results of ``make crossings`` on 2026-12-24, on the re-balanced design,
-with both gain stages from their extracted layouts and ``vg_bias`` and
-``vg_testmode`` from their schematics. Every figure meets its row, and
-nothing stopped working.
+Results of ``make crossings`` on 2026-12-24 (ss_cold_vhigh run on its own
+with the same benches, because it joined the list afterwards), after the
+stage-1 tail got its own reference branch and the reference's sink was
+widened, with both gain
+stages from their extracted layouts and ``vg_bias`` and ``vg_testmode`` from
+their schematics. The noise figure has the source at 290 K. Nothing stopped
+working, and every figure meets its row except the noise figure at
+ss_hot_rlow.
 
 ==============  =========  ========  ========  =====  =========  ==========  ========  ==========  ========
 Crossing        Gain (dB)  Flat dB   S11 (dB)  NF dB  HD3 (dBc)  IIP3 from   Testmode  Output CM   Load
                                                                  HD3 (dBm)   error dB  error (mV)  Vov (V)
 ==============  =========  ========  ========  =====  =========  ==========  ========  ==========  ========
-ss_cold_rlow    16.82      1.07      -26.2     5.57   -56.2      -3.0        0.03      4.0         0.252
-ss_hot_rlow     14.95      1.05      -24.3     6.11   -53.4      -2.5        0.15      1.6         0.514
-ff_hot_low      15.19      0.83      -17.5     5.88   -51.1      -3.9        0.12      0.3         0.739
-ff_cold_rhigh   17.54      0.43      -29.7     4.93   -55.2      -4.2        0.18      0.8         0.576
+ss_cold_rlow    16.74      1.07      -29.1     4.96   -57.6      -2.2        0.30      4.5         0.252
+ss_hot_rlow     15.25      1.04      -26.0     6.70   -53.5      -2.7        0.14      2.1         0.515
+ff_hot_low      15.96      0.81      -20.0     6.28   -51.9      -4.2        0.06      0.1         0.739
+ff_cold_rhigh   16.85      0.44      -35.7     4.49   -53.0      -4.6        0.19      0.4         0.575
+ss_cold_vhigh   17.85      0.91      -30.5     4.40   -56.6      -3.8        0.13      1.7         0.378
 ==============  =========  ========  ========  =====  =========  ==========  ========  ==========  ========
 
-The lowest gain, 14.95 dB, is at ss and 85 C with low resistors, where the
-first stage's gm R is lowest. With the lock corners the gain spans 14.95 to
-17.54 dB, a spread of 2.6 dB. The noise figure there, 6.11 dB, meets the
-specification's 6.5 dB but not the 5.9 dB that the re-balance aimed at,
-which is listed in ``signoff/pending``.
+The lowest gain, 15.25 dB, is at ss and 85 C with low resistors, where the
+first stage's gm R is lowest. With the lock corners the gain spans 15.25 to
+18.05 dB, a spread of 2.8 dB. The noise figure there, 6.70 dB, misses the
+specification's 6.5 dB, which every lock corner meets, and
+``signoff/pending`` lists it with the attempts in ``failures.rst``.
+ss_cold_vhigh was added after a review found that the reference had
+followed VDD, which gave 18.72 dB of gain there before the fix.
 
 ``make split`` gives each stage's own HD3 at tt, ss_hot, ss_cold and
 ff_hot_low, and ``sizing.rst`` holds its results.

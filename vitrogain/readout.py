@@ -13,7 +13,7 @@ READINGS = ("din0", "din", "dout0", "dout")
 # meter's 10 uV steps. GAIN_RANGE_DB is the test-mode gain that the amplifier can have
 # at any corner, crossing or mismatch sample, widened by the 1 dB test-mode tolerance.
 SHIFT_RANGE_V = (50e-6, 1.4e-3)
-GAIN_RANGE_DB = (13.9, 18.5)
+GAIN_RANGE_DB = (14.2, 19.0)
 ROUNDING_LIMIT_DB = 1.0                       # the test-mode tolerance
 
 
