@@ -281,16 +281,17 @@ by a reviewer who had no part in them. Each finding was then run with
      - serious
      - The input diode, the sink, the fixed PMOS reference's sink and the
        reference's PMOS diode are 8 um wide, and Rw, Rw1 and Rsh were
-       refitted. The sink now has 0.22 V of VDS at ss and -40 C, the nb1
-       unit moves 5% from 1.71 to 1.89 V (42% before), and the gain there is
+       refitted. The nb1 unit now moves 5% from 1.71 to 1.89 V at ss and
+       -40 C (42% in the review's sweep before), and the gain there is
        17.85 dB
-     - ``make bias-tilt``, the ``ac`` and ``hd3`` benches at ss_cold with
-       ``--at vdd=1.89``, every row at the lock corners
+     - ``make bias-tilt``, the new crossing ss_cold_vhigh of
+       ``make crossings``, every row at the lock corners
    * - The readout's highest accepted gain (18.5 dB) had lost its 1 dB of
        room over the highest gain at any corner and crossing
      - moderate
-     - The gain range is taken again from the lock corners and crossings of
-       the refitted design, widened by 1 dB at each end
+     - The range is now 14.2 to 19.0 dB: the test-mode gain at 10 MHz of
+       the refitted design over the lock corners, crossings and mismatch
+       samples (15.19 to 18.03 dB), widened by 1 dB at each end
      - ``tests/test_readout.py``, ``make crossings``
    * - In normal mode the tone pin floats, and at entry its 20 kohm divider
        recharged the 1 nF board block with a 20 us time constant, so the
@@ -298,7 +299,7 @@ by a reviewer who had no part in them. Each finding was then run with
        0.47 dB high at ss and 85 C
      - serious
      - The divider is 4 kohm a side (2 us with 1 nF, 225 uA in test mode
-       only). The sequence then reads within 0.17 dB at ss and 85 C
+       only). The sequence then reads within 0.14 dB at ss and 85 C
      - project row ``testmode_sequence``, every corner
    * - A 10 uV meter against shifts of 50 uV and 125 uV can move the gain
        by 1.23 dB by rounding alone, and the readout accepted them
