@@ -159,10 +159,12 @@ Reference that followed VDD
   gain was 18.72 dB, over the gain_ceiling row. Fix: the input diode, its
   three copies and the reference's PMOS diode are 8 um wide, and Rw, Rw1
   and Rsh were refitted with ``make bias-tilt``. At ss, -40 C the nb1 unit
-  now moves from 38.0 to 39.8 uA between 1.71 and 1.89 V, and the gain
-  there is 17.85 dB. At the lock corners the noise figure is 6.26 dB at
-  worst (ss, 85 C), IIP3 from HD3 -4.11 dBm at worst (ss, -40 C), the gain
-  15.85 to 18.05 dB and power 30.7 mW, on the extracted stages. At ss, 85 C
+  now moves from 38.0 to 39.8 uA between 1.71 and 1.89 V (the bias_tilt
+  bench with ``--at vdd=1.71,1.89``), and the gain at 1.89 V is 17.85 dB
+  (crossing ss_cold_vhigh). In the whole sign-off run that followed, the
+  noise figure is 6.26 dB at worst (ss, 85 C), IIP3 from HD3 -4.11 dBm at
+  worst (ss, -40 C), the gain 15.85 to 18.05 dB and power 30.7 mW, on the
+  extracted stages. At ss, 85 C
   with low resistors the noise figure is still 6.70 dB, over the 6.5 dB
   row, and ``signoff/pending`` lists it.
 
