@@ -15,7 +15,7 @@ from model.frontamp import (LOAD_FARADS, LOAD_OHMS, FrontAmp, ModelError, Stage1
                             iip3_dbm, p1db_dbm, peak_volts, sfdr_db, tone)
 from vitrogain.spectrum import RecordError, read_record
 from vitrogain.twoport import TwoPortError, read_run, same_frequencies
-from vitrogain.wrdata import missing_names, read_table
+from vitrogain.wrdata import missing_names, read_named, read_table
 
 GAIN_HZ = 100e6
 NOISE_HZ = 400e6
@@ -156,28 +156,7 @@ def parts_deck(root, nodes, vdd):
 
 def read_values(path, names):
     """'name = number' lines as ngspice's print writes them; every name must be there once."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip().lower()
-        if not equals or not name:
-            raise ModelError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
-        if name in values:
-            raise ModelError(f"{path}:{number}: {name} given twice")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {name} is not a number: {value.strip()!r}") from None
-        if not math.isfinite(values[name]):
-            raise ModelError(f"{path}:{number}: {name} is NaN or infinite")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModelError(f"{path}: missing {', '.join(missing)}")
+    values = read_named(path, "values", ModelError, names)
     return {name: values[name] for name in names}
 
 

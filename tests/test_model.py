@@ -318,7 +318,7 @@ def test_operating_point_read():
     ("op_nan.txt", "NaN"),
     ("op_empty.txt", "missing"),
     ("op_no_equals.txt", "expected 'name = number'"),
-    ("absent.txt", "no such file"),
+    ("absent.txt", "no such values file"),
 ])
 def test_bad_operating_point_fails(case, message):
     with pytest.raises(ModelError, match=message):

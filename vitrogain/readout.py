@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+from vitrogain.wrdata import read_named
+
 READINGS = ("din0", "din", "dout0", "dout")
 
 # DATASHEET LIMITS
@@ -25,33 +27,7 @@ class ReadoutError(ValueError):
 
 def read_readings(path, required=READINGS + ("gain_ac",)):
     """Read 'name = value' lines; every required name must be present once."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ReadoutError(f"{path}: cannot read readings ({error.strerror})") from None
-
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip().lower()
-        if not equals or not name:
-            raise ReadoutError(f"{path}:{number}: expected 'name = value', got {line!r}")
-        if name in values:
-            raise ReadoutError(f"{path}:{number}: {name} given twice")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise ReadoutError(f"{path}:{number}: {name} is not a number: {value.strip()!r}") from None
-        if not math.isfinite(values[name]):
-            raise ReadoutError(f"{path}:{number}: {name} is not finite")
-
-    missing = [name for name in required if name not in values]
-    if missing:
-        raise ReadoutError(f"{path}: missing {', '.join(missing)}")
-    return values
+    return read_named(path, "readings", ReadoutError, required)
 
 
 # GAIN

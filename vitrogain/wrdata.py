@@ -1,5 +1,6 @@
-"""Reader of ngspice wrdata files written with wr_vecnames and wr_singlescale."""
+"""Readers of ngspice's wrdata tables and of 'name = number' files."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -34,3 +35,30 @@ def read_table(path, kind, error, min_rows=1):
 
 def missing_names(header, names):
     return [name for name in names if name not in header]
+
+
+def read_named(path, kind, error, required=()):
+    """'name = number' lines, each name once, every required name present; faults raise error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such {kind} file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip().lower()
+        if not equals or not name:
+            raise error(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
+        if name in values:
+            raise error(f"{path}:{number}: {name} given twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise error(f"{path}:{number}: {name} is not a number: {value.strip()!r}") from None
+        if not math.isfinite(values[name]):
+            raise error(f"{path}:{number}: {name} is NaN or infinite")
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise error(f"{path}: missing {', '.join(missing)}")
+    return values
