@@ -99,15 +99,23 @@ the testbench, the flow and the sequence transient take it from there. It
 stands at 600 cycles (12 us at 50 MHz).
 
 The value comes from one continuous transient of the tester's procedure on
-the transistors (``benches/testmode_sequence.sp``), run with both waits held
-at 30 us at tt and at ss, 1.71 V, -40 C with high resistors and capacitors.
-A 2 us reading taken from a given moment lies within 10 uV of its settled
-value from 8.46 us after entry into test mode and 7.91 us after a change of
-``det_sel`` at ss and -40 C (6.87 and 6.45 us at tt), and from 1.31 us after
-the tone is switched. The count adds 42% to the slowest of these. The
-``testmode_sequence`` row keeps the whole procedure at this count within 1 dB
-at every corner. A new value is one edit of the default, and must be at
-least 1.
+the transistors (``make sequence-settling``), with the controller's count
+overridden to 1500 cycles (30 us) and 20 us after each switch of the tone,
+at tt and at ss, 1.71 V, -40 C with high resistors and capacitors. A 2 us
+reading taken from a given moment lies within 10 uV of its settled value
+from these times after each change:
+
+==========  ==========  ==================  ===========  ============
+Corner      Entry       ``det_sel`` change  Tone on      Tone off
+==========  ==========  ==================  ===========  ============
+tt          6.87 us     6.52 us             0.40 us      0.91 us
+ss_cold     8.46 us     8.01 us             0.30 us      1.60 us
+==========  ==========  ==================  ===========  ============
+
+The count of 12 us adds 42% to the slowest of these, and the tester's 3 us
+after the tone adds 88%. The ``testmode_sequence`` row keeps the whole
+procedure at this count within 1 dB at every corner. A new value is one
+edit of the default, and must be at least 1.
 
 Verification
 ------------
