@@ -163,7 +163,9 @@ Each row's worst figure over the four lock corners (and ten mismatch
 samples where the row has them), from ``signoff sim signoff/frontamp.toml
 ... --schematic`` and from ``signoff run signoff/frontamp.toml`` on
 2026-12-24. The schematic leaves the stages' wiring out, and the extracted
-column takes both stages from this layout.
+column takes both stages from this layout. Both runs predate the bias
+refit and the noise figure's 290 K source, so they compare the wiring only;
+the README holds the figures of the design as built.
 
 =========================  ====================  =====================
 Row                        Schematic             Extracted
