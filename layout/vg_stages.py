@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import pathlib
 
 import gdstk
@@ -44,6 +45,26 @@ CUTS = {  # cut layer, size, space, enclosure by both metals
 }
 ORDER = ["li", "m1", "m2", "m3", "m4"]
 
+# CURRENT RATINGS
+# The kit's figures at 90 C, in mA per um of metal width and mA per cut.
+RATING = {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}
+
+# BRANCH CURRENTS
+# Largest over the lock corners and crossings, plus 20%, in mA.
+BRANCHES = {}
+
+
+def rated(d, branch, level, width=None, cuts=None):
+    """Stop the build where a drawn wire or cut array is rated below its branch's current."""
+    need = BRANCHES[branch]
+    have = RATING[level] * (cuts if width is None else width)
+    d.rated.append((branch, level, width if width is not None else cuts, need, have))
+    if have < need:
+        raise SystemExit(f"{d.cell.name}: {branch} carries {need:.2f} mA, but its {level} "
+                         f"({width if width is not None else cuts} {'um' if width is not None else 'cuts'}) "
+                         f"is rated for {have:.2f} mA")
+
+
 # FRONT-END RULES USED BELOW
 CONTACT = 0.17
 GATE_GAP = 0.06      # diffusion contact to gate
@@ -53,7 +74,7 @@ BAR = 0.33           # gate bar height
 IMPLANT = 0.125
 STRAP = 0.26         # metal1 over a diffusion contact column
 RES_GAP = 0.5        # poly resistor to poly resistor
-RES_HEAD = 0.45      # res_generic_po beyond its body
+RES_HEAD = 0.45      # res_generic_po beyond its body, one contact row
 HIGH_HEAD = 2.08     # res_high_po beyond its body, for the 2 um contact slot
 GRID = 0.005
 
@@ -66,6 +87,9 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.placed = {}
+        self.heads = {}       # resistor instance: poly contacts at each end
+        self.series = []      # drawn resistances in series with a device pin, for the noise breakdown
+        self.rated = []       # branch, level, width or cuts, need, rating
 
     def cut(self, layer, x, y, size, space):
         """One cut, left out where it would crowd a cut already placed (crossings of overlapping rows)."""
@@ -76,9 +100,10 @@ class Drawing:
             for j in (-1, 0, 1):
                 for ox, oy in grid.get((key[0] + i, key[1] + j), ()):
                     if abs(ox - x) < size + space - 1e-6 and abs(oy - y) < size + space - 1e-6:
-                        return
+                        return 0
         grid.setdefault(key, []).append((x, y))
         self.box(layer, x, y, x + size, y + size)
+        return 1
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -94,18 +119,22 @@ class Drawing:
         rows = max(1, int((y1 - y0 - 2 * enclosure_y - size) / pitch + 1e-6) + 1)
         left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
         bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+        placed = 0
         for column in range(columns):
             for row in range(rows):
-                self.cut(layer, left + column * pitch, bottom + row * pitch, size, space)
+                placed += self.cut(layer, left + column * pitch, bottom + row * pitch, size, space)
+        return placed
 
     def stack(self, x0, y0, x1, y1, low, high):
         """Metal pads on every level from low to high, with the cuts between them."""
         levels = ORDER[ORDER.index(low):ORDER.index(high) + 1]
         for level in levels:
             self.box(METALS[level], x0, y0, x1, y1)
+        placed = {}
         for lower, upper in zip(levels, levels[1:]):
             layer, size, space, enclosure = CUTS[(lower, upper)]
-            self.cuts(layer, x0, y0, x1, y1, size, space, enclosure)
+            placed[upper] = self.cuts(layer, x0, y0, x1, y1, size, space, enclosure)
+        return placed
 
     def label(self, level, text, x0, y0, x1, y1):
         layer = METALS[level]
@@ -283,34 +312,46 @@ def pair_pattern(units, first):
 
 
 # POLY RESISTORS
-def res_generic(d, wiring, x0, y0, w, l, bottom, top):
-    """A straight res_generic_po segment, body from y0 to y0 + l; bottom and top are the nets at its heads."""
-    d.box(POLY, x0, y0 - RES_HEAD, x0 + w, y0 + l + RES_HEAD)
+def res_head(rows):
+    """Poly of a res_generic_po head beyond its body, for rows of contacts at 0.34 um pitch."""
+    return 0.11 + 0.34 * rows
+
+
+def res_generic(d, wiring, x0, y0, w, l, bottom, top, rows=1, name=None):
+    """A straight res_generic_po segment, body from y0 to y0 + l; bottom and top are the nets at its heads.
+    Each head holds rows of poly contacts, and name records their count for the head table."""
+    head, block = res_head(rows), 0.34 * rows - 0.17
+    d.box(POLY, x0, y0 - head, x0 + w, y0 + l + head)
     d.box(POLYRES, x0, y0, x0 + w, y0 + l)
     heads = []
-    for net, c0 in ((bottom, y0 - RES_HEAD + 0.08), (top, y0 + l + RES_HEAD - 0.08 - CONTACT)):
-        d.cuts(LICON, x0, c0, x0 + w, c0 + CONTACT, CONTACT, 0.17, 0.1)
-        d.box(NPC, x0 - 0.1, c0 - 0.1, x0 + w + 0.1, c0 + CONTACT + 0.1)
-        d.box(LI, x0, c0 - 0.08, x0 + w, c0 + CONTACT + 0.08)
-        d.box(M1, x0 + 0.04, c0 - 0.08, x0 + w - 0.04, c0 + CONTACT + 0.08)
-        d.cuts(MCON, x0, c0 - 0.08, x0 + w, c0 + CONTACT + 0.08, CONTACT, 0.19, 0.1, 0.08)
-        heads.append((net, c0 - 0.08, c0 + CONTACT + 0.08))
+    for net, c0 in ((bottom, y0 - head + 0.08), (top, y0 + l + head - 0.08 - block)):
+        contacts = d.cuts(LICON, x0, c0, x0 + w, c0 + block, CONTACT, 0.17, 0.1, 0.0)
+        d.box(NPC, x0 - 0.1, c0 - 0.1, x0 + w + 0.1, c0 + block + 0.1)
+        d.box(LI, x0, c0 - 0.08, x0 + w, c0 + block + 0.08)
+        d.box(M1, x0 + 0.04, c0 - 0.08, x0 + w - 0.04, c0 + block + 0.08)
+        d.cuts(MCON, x0, c0 - 0.08, x0 + w, c0 + block + 0.08, CONTACT, 0.19, 0.1, 0.08)
+        heads.append((net, c0 - 0.08, c0 + block + 0.08))
+        if name:
+            d.heads[name] = d.heads.get(name, 0) + contacts / 2
     return heads
 
 
-def res_across(d, x0, y0, l, w):
+def res_across(d, x0, y0, l, w, rows=1, name=None):
     """A res_generic_po segment with its heads at the left and right, body from x0 to x0 + l
     and y0 to y0 + w; returns the x ranges of the two heads' metal1, left first."""
-    d.box(POLY, x0 - RES_HEAD, y0, x0 + l + RES_HEAD, y0 + w)
+    head, block = res_head(rows), 0.34 * rows - 0.17
+    d.box(POLY, x0 - head, y0, x0 + l + head, y0 + w)
     d.box(POLYRES, x0, y0, x0 + l, y0 + w)
     heads = []
-    for c0 in (x0 - RES_HEAD + 0.08, x0 + l + RES_HEAD - 0.08 - CONTACT):
-        d.cuts(LICON, c0, y0, c0 + CONTACT, y0 + w, CONTACT, 0.17, 0.0, 0.1)
-        d.box(NPC, c0 - 0.1, y0 - 0.1, c0 + CONTACT + 0.1, y0 + w + 0.1)
-        d.box(LI, c0 - 0.08, y0, c0 + CONTACT + 0.08, y0 + w)
-        d.box(M1, c0 - 0.08, y0 + 0.04, c0 + CONTACT + 0.08, y0 + w - 0.04)
-        d.cuts(MCON, c0 - 0.08, y0, c0 + CONTACT + 0.08, y0 + w, CONTACT, 0.19, 0.08, 0.1)
-        heads.append((c0 - 0.08, c0 + CONTACT + 0.08))
+    for c0 in (x0 - head + 0.08, x0 + l + head - 0.08 - block):
+        contacts = d.cuts(LICON, c0, y0, c0 + block, y0 + w, CONTACT, 0.17, 0.0, 0.1)
+        d.box(NPC, c0 - 0.1, y0 - 0.1, c0 + block + 0.1, y0 + w + 0.1)
+        d.box(LI, c0 - 0.08, y0, c0 + block + 0.08, y0 + w)
+        d.box(M1, c0 - 0.08, y0 + 0.04, c0 + block + 0.08, y0 + w - 0.04)
+        d.cuts(MCON, c0 - 0.08, y0, c0 + block + 0.08, y0 + w, CONTACT, 0.19, 0.08, 0.1)
+        heads.append((c0 - 0.08, c0 + block + 0.08))
+        if name:
+            d.heads[name] = d.heads.get(name, 0) + contacts / 2
     return heads
 
 
@@ -836,6 +877,10 @@ def main():
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(drawing.cell)
         library.write_gds(folder / f"{drawing.cell.name}.gds")
+        parasitics = {"heads": drawing.heads, "series": drawing.series,
+                      "rated": [dict(zip(("branch", "level", "drawn", "need_ma", "rating_ma"), item))
+                                for item in drawing.rated]}
+        (folder / f"{drawing.cell.name}.parasitics.json").write_text(json.dumps(parasitics, indent=1) + "\n")
         x0, y0, x1, y1 = drawing.bounds()
         print(f"{drawing.cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
