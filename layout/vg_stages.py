@@ -16,6 +16,12 @@ STAGE1 = {
     "rf": {"w": 4, "l": 26.2, "parallel": 2},
     "stopper": {"w": 16, "l": 1},
 }
+
+# Branch currents of stage 1, mA, for the ratings below.
+STAGE1_BRANCHES = {
+}
+
+
 STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
     "rg": {"w": 0.35, "l": 59, "series": 2},
@@ -28,6 +34,10 @@ STAGE2 = {
     "load": {"w": 16, "l": 0.15, "nf": 4},
     "load_rg": {"w": 1.41, "l": 1.27},
     "load_ca": {"w": 9, "l": 9},
+}
+
+# Branch currents of stage 2, mA, for the ratings below.
+STAGE2_BRANCHES = {
 }
 
 # KIT LAYERS
@@ -51,7 +61,7 @@ RATING = {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "mcon": 0.36, "via1": 0.29
 
 # BRANCH CURRENTS
 # Largest over the lock corners and crossings, plus 20%, in mA.
-BRANCHES = {}
+BRANCHES = {**STAGE1_BRANCHES, **STAGE2_BRANCHES}
 
 
 def rated(d, branch, level, width=None, cuts=None):
