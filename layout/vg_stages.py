@@ -97,7 +97,7 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.placed = {}
-        self.heads = {}       # resistor instance: poly contacts at each end
+        self.heads = {}       # resistor instance: arrangement and the poly contacts of each head, in segment order
         self.series = []      # drawn resistances in series with a device pin, for the noise breakdown
         self.rated = []       # branch, level, width or cuts, need, rating
 
@@ -327,9 +327,10 @@ def res_head(rows):
     return 0.11 + 0.34 * rows
 
 
-def res_generic(d, wiring, x0, y0, w, l, bottom, top, rows=1, name=None):
+def res_generic(d, wiring, x0, y0, w, l, bottom, top, rows=1, name=None, arrangement="series"):
     """A straight res_generic_po segment, body from y0 to y0 + l; bottom and top are the nets at its heads.
-    Each head holds rows of poly contacts, and name records their count for the head table."""
+    Each head holds rows of poly contacts, and name records their count for the head table, with the
+    segment's place in its resistor ("series" or "parallel")."""
     head, block = res_head(rows), 0.34 * rows - 0.17
     d.box(POLY, x0, y0 - head, x0 + w, y0 + l + head)
     d.box(POLYRES, x0, y0, x0 + w, y0 + l)
@@ -340,13 +341,13 @@ def res_generic(d, wiring, x0, y0, w, l, bottom, top, rows=1, name=None):
         d.box(LI, x0, c0 - 0.08, x0 + w, c0 + block + 0.08)
         d.box(M1, x0 + 0.04, c0 - 0.08, x0 + w - 0.04, c0 + block + 0.08)
         d.cuts(MCON, x0, c0 - 0.08, x0 + w, c0 + block + 0.08, CONTACT, 0.19, 0.1, 0.08)
-        heads.append((net, c0 - 0.08, c0 + block + 0.08))
+        heads.append((net, c0 - 0.08, c0 + block + 0.08, contacts))
         if name:
-            d.heads[name] = d.heads.get(name, 0) + contacts / 2
+            d.heads.setdefault(name, {"arrangement": arrangement, "contacts": []})["contacts"].append(contacts)
     return heads
 
 
-def res_across(d, x0, y0, l, w, rows=1, name=None):
+def res_across(d, x0, y0, l, w, rows=1, name=None, arrangement="series"):
     """A res_generic_po segment with its heads at the left and right, body from x0 to x0 + l
     and y0 to y0 + w; returns the x ranges of the two heads' metal1, left first."""
     head, block = res_head(rows), 0.34 * rows - 0.17
@@ -359,10 +360,19 @@ def res_across(d, x0, y0, l, w, rows=1, name=None):
         d.box(LI, c0 - 0.08, y0, c0 + block + 0.08, y0 + w)
         d.box(M1, c0 - 0.08, y0 + 0.04, c0 + block + 0.08, y0 + w - 0.04)
         d.cuts(MCON, c0 - 0.08, y0, c0 + block + 0.08, y0 + w, CONTACT, 0.19, 0.08, 0.1)
-        heads.append((c0 - 0.08, c0 + block + 0.08))
+        heads.append((c0 - 0.08, c0 + block + 0.08, contacts))
         if name:
-            d.heads[name] = d.heads.get(name, 0) + contacts / 2
+            d.heads.setdefault(name, {"arrangement": arrangement, "contacts": []})["contacts"].append(contacts)
     return heads
+
+
+def head_factor(record):
+    """Head resistance of one resistor over the kit's resistance of one poly contact (rcp1).
+    Parallel segments share each end; series segments add every head."""
+    contacts = record["contacts"]
+    if record["arrangement"] == "parallel":
+        return 1 / sum(contacts[0::2]) + 1 / sum(contacts[1::2])
+    return sum(1 / count for count in contacts)
 
 
 def res_dummy(d, x0, y0, w, l):
@@ -887,7 +897,8 @@ def main():
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(drawing.cell)
         library.write_gds(folder / f"{drawing.cell.name}.gds")
-        parasitics = {"heads": drawing.heads, "series": drawing.series,
+        heads = {name: dict(record, factor=round(head_factor(record), 6)) for name, record in drawing.heads.items()}
+        parasitics = {"heads": heads, "series": drawing.series,
                       "rated": [dict(zip(("branch", "level", "drawn", "need_ma", "rating_ma"), item))
                                 for item in drawing.rated]}
         (folder / f"{drawing.cell.name}.parasitics.json").write_text(json.dumps(parasitics, indent=1) + "\n")
