@@ -6,6 +6,9 @@ CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_hot_low,ff_cold_rhigh,ss_cold_vhigh
 SPLIT_CORNERS := tt,ss_hot,ss_cold,ff_hot_low
 CROSSING_BENCHES := ac noise hd3 function dc testmode
 MISMATCH_BENCHES := ac dc testmode
+LOCK_CORNERS := tt,ss_hot,ss_cold,ff_cold
+RC_BENCHES := ac noise power dc hd3
+RC := build/rc
 SIGNOFF_FLAGS ?=
 JOBS ?= $(shell nproc)
 RUN ?= build/signoff/frontamp
@@ -13,7 +16,8 @@ FIGURES ?= doc/figures
 # Outside doc/figures the table goes beside the figures, so that no committed file is touched.
 ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
-.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split bias-tilt detector-law plots layout layout-plots logic flow sequence-sim sequence-settling
+.PHONY: setup typical test pytest signoff stages gmid crossings mismatch split bias-tilt detector-law plots layout layout-plots logic flow sequence-sim sequence-settling \
+	extracted-rc
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -90,6 +94,20 @@ detector-law: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone_emf=0.5,0.75,1.0 \
 		--out build/signoff/detector_law | tee build/detector_law.log
+
+# RESISTANCE
+# signoff sim fails on any missed row, and the crossings miss some, so its status is
+# left to the comparison, which fails on any figure that a run did not give.
+extracted-rc: layout
+	@mkdir -p $(RC)
+	$(PYTHON) -m vitrogain.resistance configs --models $(CONFIG) --crossings crossings/frontamp_crossings.toml --out $(RC)
+	-signoff sim $(RC)/frontamp_crossings_rc.toml $(RC_BENCHES) --corner $(LOCK_CORNERS),$(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out $(RC)/with_r > $(RC)/with_r.log
+	-signoff sim crossings/frontamp_crossings.toml $(RC_BENCHES) --corner $(LOCK_CORNERS),$(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out $(RC)/c_only > $(RC)/c_only.log
+	@$(PYTHON) -m vitrogain.resistance compare --rc $(RC)/with_r --c $(RC)/c_only \
+		--rc-config $(RC)/frontamp_crossings_rc.toml --crossings $(CROSSINGS) > build/extracted-rc.txt; \
+		status=$$?; cat build/extracted-rc.txt; exit $$status
 
 # A figure that can't be drawn still lets the others and the table be drawn, and fails the target.
 plots:
