@@ -17,7 +17,7 @@ FIGURES ?= doc/figures
 ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
 .PHONY: setup typical test pytest signoff stages gmid crossings mismatch split bias-tilt detector-law plots layout layout-plots logic flow sequence-sim sequence-settling \
-	extracted-rc
+	extracted-rc noise-breakdown
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -108,6 +108,22 @@ extracted-rc: layout
 	@$(PYTHON) -m vitrogain.resistance compare --rc $(RC)/with_r --c $(RC)/c_only \
 		--rc-config $(RC)/frontamp_crossings_rc.toml --crossings $(CROSSINGS) > build/extracted-rc.txt; \
 		status=$$?; cat build/extracted-rc.txt; exit $$status
+
+# Each device's share of the output noise on the schematic stages, with the heads and
+# straps that make layout records written in, and the current that the straps cost.
+BREAKDOWN := build/breakdown
+noise-breakdown: layout
+	$(PYTHON) -m vitrogain.breakdown write --config $(CONFIG) --out $(BREAKDOWN)
+	-signoff sim $(BREAKDOWN)/with_straps/frontamp_breakdown.toml noise breakdown_op --corner tt,ss_hot \
+		--samples 0 -j 2 --out $(BREAKDOWN)/with_straps/run > $(BREAKDOWN)/with_straps.log
+	-signoff sim $(BREAKDOWN)/without_straps/frontamp_breakdown.toml breakdown_op --corner tt,ss_hot \
+		--samples 0 -j 2 --out $(BREAKDOWN)/without_straps/run > $(BREAKDOWN)/without_straps.log
+	@$(PYTHON) -m vitrogain.breakdown report --config $(CONFIG) \
+		--noise $(BREAKDOWN)/with_straps/run/spec/noise/tt $(BREAKDOWN)/with_straps/run/spec/noise/ss_hot \
+		--with-straps $(BREAKDOWN)/with_straps/run/spec/breakdown_op/tt $(BREAKDOWN)/with_straps/run/spec/breakdown_op/ss_hot \
+		--without-straps $(BREAKDOWN)/without_straps/run/spec/breakdown_op/tt \
+		$(BREAKDOWN)/without_straps/run/spec/breakdown_op/ss_hot > build/noise-breakdown.txt; \
+		status=$$?; cat build/noise-breakdown.txt; exit $$status
 
 # A figure that can't be drawn still lets the others and the table be drawn, and fails the target.
 plots:

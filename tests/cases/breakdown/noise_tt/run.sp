@@ -1,0 +1,3 @@
+noise deck
+.temp 16.85
+.end
