@@ -7,7 +7,7 @@ XMI2N ten ten_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 
 XMI2P ten ten_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI3N dsel_b det_sel vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI3P dsel_b det_sel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA1N1 sin_b ten na1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter width
+XMA1N1 sin_b ten na1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the inverter's width because the pair is in series
 XMA1N2 na1 dsel_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1P1 sin_b ten vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1P2 sin_b dsel_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,22 +23,22 @@ XMI5P sout sout_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.5
 * TONE BIAS AND T-SWITCH
 * The pin floats in normal mode, so at entry the divider must recharge the board's
 * DC block. 4 kohm a side does it in 2 us with 1 nF, inside the settle count.
-XMTBP tbp ten_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ divider off in normal mode
-XRTB1 tbp tone vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ 4 kohm, tone pin near VDD/2 with 225 uA in test mode
+XMTBP tbp ten_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ turns the divider off in normal mode
+XRTB1 tbp tone vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ 4 kohm a side holds the tone pin near VDD/2 and draws 225 uA in test mode
 XRTB2 tone tbn vss sky130_fd_pr__res_high_po w=1.41 l=16.1
 XMTBN tbn ten vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT1N tone ten tmid vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ PMOS three times wider, both halves conduct across the 1.1 Vpp tone
+XMT1N tone ten tmid vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ the PMOS is three times wider so that both halves conduct across the 1.1 Vpp tone
 XMT1P tone ten_b tmid vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-XMTS tmid ten_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt holds the middle at vss when off
+XMTS tmid ten_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the middle at vss while the switch is off
 XMT2N tmid ten tinj vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMT2P tmid ten_b tinj vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-XCINJ tinj cinj sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3 $ 30 pF, 530 ohm at 10 MHz
-XRINJ cinj inp vss sky130_fd_pr__res_high_po w=5.73 l=1.98 $ 185 ohm, with the switches sets 24 mV peak at the input
+XCINJ tinj cinj sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3 $ 30 pF is 530 ohm at 10 MHz and with RINJ sets the tone's level at the input
+XRINJ cinj inp vss sky130_fd_pr__res_high_po w=5.73 l=1.98 $ 185 ohm with the switches sets 24 mV peak at the input
 
 * OUTPUT DIVIDER
-XMDPN outp ten dp0 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ NMOS-heavy at the 0.6 V output, small against a 30 kohm leg
+XMDPN outp ten dp0 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ NMOS-heavy because the output sits at 0.6 V, and small against a 30 kohm leg
 XMDPP outp ten_b dp0 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD1 dp0 dp1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm unit, 80 kohm differential
+XRD1 dp0 dp1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm units give 80 kohm across the outputs
 XRD2 dp1 dp2 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 XRD3 dp2 tapp vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 XRD4 tapp dmid vss sky130_fd_pr__res_high_po w=1.41 l=42.2
@@ -50,31 +50,31 @@ XMDNN outn ten dn0 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd
 XMDNP outn ten_b dn0 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DETECTOR MUX
-XMMIPP inp sin_b mp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS-heavy at the 1.3 V input
+XMMIPP inp sin_b mp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS-heavy because the input sits at 1.3 V
 XMMIPN inp sin mp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMMINP inn sin_b mn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMMINN inn sin mn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMMOPN tapp sout mp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS-heavy at the 0.6 V taps
+XMMOPN tapp sout mp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS-heavy because the taps sit at 0.6 V
 XMMOPP tapp sout_b mp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMMONN tapn sout mn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMMONP tapn sout_b mn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DETECTOR BIAS
-XMBM nbm nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the nbd diode, 20 uA
-XMBS pbd ten nbm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no current in normal mode
-XMBD pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ VSG 1.2 V, 1.29 V at ss and cold, leaves the nfet copy 0.4 V
+XMBM nbm nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the nbd diode for 20 uA
+XMBS pbd ten nbm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the current in normal mode
+XMBD pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ its VSG of 1.2 V (1.29 V at ss and cold) leaves the nfet copy 0.4 V
 XMBOFF pbd ten vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the sources off
 
 * DETECTOR
-XCACP mp gp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, about 0.6 us with RB and the gate, so common-mode steps clear within a reading
+XCACP mp gp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF gives about 0.6 us with RB and the gate, so common-mode steps clear within a reading
 XCACN mn gn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XRBP gp vss vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 Mohm, loads the 19 kohm taps by under 0.1 dB
+XRBP gp vss vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 Mohm loads the 19 kohm taps by under 0.1 dB
 XRBN gn vss vss sky130_fd_pr__res_high_po w=0.35 l=2000
-XMFP vss gp sd sd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA at gm/ID near 15, one drain finger keeps sd light
+XMFP vss gp sd sd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA at gm/ID near 15, with one drain finger to keep sd light
 XMFN vss gn sd sd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMCS sd pbd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA, VSD 0.55 V at ss and cold
-XRAV sd avg vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm, keeps the common-mode current out of the followers
-XCAV avg vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, 0.5 us average
+XMCS sd pbd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA, which leaves 0.55 V of VSD at ss and cold
+XRAV sd avg vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm keeps the common-mode current out of the followers
+XCAV avg vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF with RAV averages over 0.5 us
 XMBUF vdd avg det_out vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives the 1 Mohm meter from a quiet DC node
 XMBUS det_out ten bsk vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBUK bsk nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA copy of nbd
@@ -86,7 +86,7 @@ XMRCPP inp sin_b rcp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16
 XMRCPN inp sin rcp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRCNP inn sin_b rcn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRCNN inn sin rcn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRCP rcp rcm vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm, a negligible load across the 100 ohm input
+XRCP rcp rcm vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm is a negligible load across the 100 ohm input
 XRCN rcn rcm vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 XMRCS rcm sin_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the midpoint while the output is read
 XCACPR rcm gpr sky130_fd_pr__cap_mim_m3_1 w=11 l=11

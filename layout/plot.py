@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+"""Plots of both drawn gain stages from the GDS that make layout writes."""
+
 # Generated figures: doc/figures/vg_stage1_layout.png and vg_stage2_layout.png are
 # redrawn from build/gds by `make layout-plots` and committed as they come out.
 import pathlib

@@ -1,0 +1,1 @@
+"""Behavioural model of the front amplifier, its fits and its command bench."""

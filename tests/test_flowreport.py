@@ -1,3 +1,5 @@
+"""Tests of the reader of the stock flow's slack and violation reports."""
+
 import json
 import shutil
 from pathlib import Path

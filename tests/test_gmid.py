@@ -1,3 +1,5 @@
+"""Tests of the gm/ID table builder."""
+
 import math
 import os
 from pathlib import Path

@@ -1,3 +1,5 @@
+"""Tests of the behavioural model, its fits and its bench's readers."""
+
 import math
 from pathlib import Path
 

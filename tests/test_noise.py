@@ -1,3 +1,5 @@
+"""Tests of the noise figure and of the noise shares by contributor group."""
+
 import math
 
 import pytest

@@ -1,3 +1,5 @@
+"""Tests of the test-mode gain readout from the voltmeter's four readings."""
+
 import math
 from pathlib import Path
 

@@ -1,3 +1,5 @@
+"""Tests of the sequence transient's gain error and of the detector's settling."""
+
 import math
 from pathlib import Path
 

@@ -1,3 +1,5 @@
+"""Tests of the harmonics, gain and swing taken from a tone record."""
+
 import os
 import subprocess
 import sys

@@ -1,0 +1,1 @@
+"""Measurements, readers and datasheet drawings of the front amplifier's benches."""

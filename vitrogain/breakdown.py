@@ -1,4 +1,4 @@
-"""Each device's and resistor's share of the output noise, on schematic stages with the drawn heads and straps written in."""
+"""Noise share of each device and strap current, on schematic stages with the drawn heads and straps written in."""
 
 import argparse
 import json
