@@ -41,19 +41,20 @@ save inp inn outp outn vrep vsns vprobe#branch
 * DIFFERENTIAL AND COMMON-MODE S-PARAMETERS
 * Four runs, each port driven in one mode with the other terminated. The mode
 * references are 100 ohm (differential) and 25 ohm (common), from 50 ohm pins.
+* The sweep reaches 100 GHz, past the point where mu rises again.
 set wr_vecnames
 set wr_singlescale
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
 alter @vin[acphase] = 180
-ac dec 20 10e6 10e9
+ac dec 20 10e6 100e9
 wrdata sdd_in.txt v(inp) v(inn) v(outp) v(outn)
 alter @vip[acmag] = 0
 alter @vin[acmag] = 0
 alter @vop[acmag] = 1
 alter @von[acmag] = 1
 alter @von[acphase] = 180
-ac dec 20 10e6 10e9
+ac dec 20 10e6 100e9
 wrdata sdd_out.txt v(inp) v(inn) v(outp) v(outn)
 alter @vop[acmag] = 0
 alter @von[acmag] = 0
@@ -61,13 +62,13 @@ alter @vin[acphase] = 0
 alter @von[acphase] = 0
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
-ac dec 20 10e6 10e9
+ac dec 20 10e6 100e9
 wrdata scc_in.txt v(inp) v(inn) v(outp) v(outn)
 alter @vip[acmag] = 0
 alter @vin[acmag] = 0
 alter @vop[acmag] = 1
 alter @von[acmag] = 1
-ac dec 20 10e6 10e9
+ac dec 20 10e6 100e9
 wrdata scc_out.txt v(inp) v(inn) v(outp) v(outn)
 
 * REPLICA LOOP BY TIAN PROBE

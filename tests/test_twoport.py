@@ -1,3 +1,5 @@
+"""Tests of the mixed-mode S-parameters, mu and the replica loop's margin."""
+
 import math
 import os
 import subprocess
@@ -9,11 +11,11 @@ import pytest
 
 from vitrogain.twoport import (CURRENT_FILE, PINS, RUN_FILES, VOLTAGE_FILE, TwoPortError,
                                band_min, loop_at, mixed_mode, mu_factor, read_run,
-                               stability_figures, tian_loop, unity_gain, worst_mu)
+                               stability_figures, tian_loop, unity_gain, wide_mu, worst_mu)
 
 CASES = Path(__file__).parent / "cases" / "twoport"
 ROOT = Path(__file__).parent.parent
-PORT_FREQUENCIES = np.logspace(7, 10, 61)
+PORT_FREQUENCIES = np.logspace(7, 11, 81)
 LOOP_FREQUENCIES = np.logspace(3, 9, 301)
 
 # PIN-LEVEL BENCH
@@ -230,6 +232,27 @@ def test_worst_mu_in_either_order(mu_dm, mu_cm, worst):
     assert figures == {"mu_min": worst, "mu_dm_min": mu_dm, "mu_cm_min": mu_cm}
 
 
+@pytest.mark.parametrize("mu_dm, mu_cm", [([2.0, 1.5, 0.9, 1.2], [3.0, 3.0, 3.0, 3.0]),
+                                          ([3.0, 3.0, 3.0, 3.0], [2.0, 1.5, 0.9, 1.2])])
+def test_wide_mu_in_either_mode(mu_dm, mu_cm):
+    frequency = np.array([10e6, 1e9, 30e9, 100e9])
+
+    assert wide_mu(frequency, mu_dm, mu_cm) == {"mu_min_wide": 0.9, "mu_min_wide_hz": 30e9}
+
+
+def test_wide_mu_sees_what_the_locked_band_leaves_out():
+    frequency = np.array([5e6, 10e6, 1e9, 10e9, 40e9, 100e9])
+    mu = np.array([0.5, 1.4, 1.3, 1.1, 1.05, 1.6])
+
+    assert band_min(frequency, mu) == pytest.approx(1.1)
+    assert wide_mu(frequency, mu, mu) == {"mu_min_wide": pytest.approx(1.05), "mu_min_wide_hz": 40e9}
+
+
+def test_sweep_short_of_100_ghz_fails():
+    with pytest.raises(TwoPortError, match="does not reach"):
+        wide_mu(np.logspace(7, 10, 61), np.ones(61), np.ones(61))
+
+
 def test_band_leaves_out_frequencies_outside():
     frequency = np.array([5e6, 10e6, 1e9, 10e9, 20e9])
     values = np.array([0.5, 1.4, 1.3, 1.6, 0.2])
@@ -299,6 +322,8 @@ def test_command_line_prints_the_figures(tmp_path):
     assert printed["mu_min"] == pytest.approx(3, rel=1e-6)
     assert printed["mu_dm_min"] == pytest.approx(3, rel=1e-6)
     assert printed["mu_cm_min"] == pytest.approx(7, rel=1e-6)
+    assert printed["mu_min_wide"] == pytest.approx(3, rel=1e-6)
+    assert printed["mu_min_wide_hz"] == pytest.approx(10e6, rel=1e-6)
     assert printed["cm_loop_1k"] == pytest.approx(dc / math.sqrt(2), rel=1e-5)
     assert printed["cm_ugf_hz"] == pytest.approx(LOOP_POLE * math.sqrt(dc**2 - 1), rel=1e-3)
     assert printed["cm_pm_deg"] == pytest.approx(
@@ -332,6 +357,17 @@ def test_command_line_fails_without_a_run(tmp_path):
 
     assert result.returncode != 0
     assert "no such run file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_line_fails_on_a_short_sweep(tmp_path):
+    write_folder(tmp_path, ATTENUATOR, one_pole(LOOP_FREQUENCIES, LOOP_DC, LOOP_POLE))
+    for name, run in port_runs(ATTENUATOR, frequency=np.logspace(7, 10, 61)).items():
+        write_run(tmp_path / RUN_FILES[name], run, PINS)
+    result = run_module(tmp_path)
+
+    assert result.returncode != 0
+    assert "does not reach" in result.stderr
     assert result.stdout == ""
 
 

@@ -19,6 +19,7 @@ RUN_FILES = {
 VOLTAGE_FILE = "tian_v.txt"
 CURRENT_FILE = "tian_i.txt"
 MU_BAND = (10e6, 10e9)                        # Hz
+MU_WIDE_BAND = (10e6, 100e9)                  # Hz
 LOOP_POINT = 1e3                              # Hz
 
 
@@ -118,6 +119,20 @@ def worst_mu(mu_dm, mu_cm):
     return {"mu_min": min(mu_dm, mu_cm), "mu_dm_min": mu_dm, "mu_cm_min": mu_cm}
 
 
+def wide_mu(frequency, mu_dm, mu_cm, band=MU_WIDE_BAND):
+    """mu_min_wide and the frequency where it falls, over a band that the sweep must reach."""
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = band
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise TwoPortError(f"the sweep, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                           f"does not reach {low:.4g} to {high:.4g} Hz")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    worst = np.minimum(np.asarray(mu_dm, dtype=float), np.asarray(mu_cm, dtype=float))
+    worst = np.where(inside, worst, np.inf)
+    index = int(np.argmin(worst))
+    return {"mu_min_wide": float(worst[index]), "mu_min_wide_hz": float(frequency[index])}
+
+
 # LOOP GAIN
 
 def tian_loop(v_return, v_injected, i_probe):
@@ -175,9 +190,10 @@ def stability_figures(folder):
     runs = {name: read_run(folder / file, PINS) for name, file in RUN_FILES.items()}
     frequency = same_frequencies(runs)
     modes = mixed_mode(runs)
-    mu_dm = band_min(frequency, mu_factor(**modes["dm"]))
-    mu_cm = band_min(frequency, mu_factor(**modes["cm"]))
-    figures = worst_mu(mu_dm, mu_cm)
+    mu_dm_curve = mu_factor(**modes["dm"])
+    mu_cm_curve = mu_factor(**modes["cm"])
+    figures = worst_mu(band_min(frequency, mu_dm_curve), band_min(frequency, mu_cm_curve))
+    figures |= wide_mu(frequency, mu_dm_curve, mu_cm_curve)
 
     voltage_run = read_run(folder / VOLTAGE_FILE, ("v(vrep)", "v(vsns)"))
     current_run = read_run(folder / CURRENT_FILE, ("vprobe#branch",))
