@@ -10,8 +10,10 @@ from pathlib import Path
 import pytest
 
 from vitrogain.electrical import TableError
-from vitrogain.resistance import (FIGURES, ResistanceError, agreement, agreement_checks, compare, crossings_on,
-                                  figures_of, target_checks, with_resistance, write_configs)
+from vitrogain.datasheet import DatasheetError
+from vitrogain.resistance import (FIGURES, ResistanceError, agreement, agreement_checks, check_netlists, compare,
+                                  crossings_on, extracted_resistors, figures_of, target_checks, with_resistance,
+                                  write_configs)
 
 CASES = Path(__file__).parent / "cases" / "resistance"
 ROOT = Path(__file__).parent.parent
@@ -25,10 +27,15 @@ def figure(name):
     return next(one for one in FIGURES if one.figure == name)
 
 
-def run_copy(tmp_path, name, change=None):
-    """A copy of a case run, with one value of values.csv replaced: (row, corner, new text)."""
+def run_copy(tmp_path, name, change=None, netlist=None):
+    """A copy of a case run with its netlists, and one value of values.csv replaced: (row, corner, new text)."""
     run = tmp_path / name
     shutil.copytree(CASES / name, run)
+    netlist = CASES / "netlist" / (netlist or ("cells_rc" if name == "with_r" else "cells_c")) / "cells.spice"
+    for bench in {one.figure.partition(".")[0] for one in FIGURES}:
+        for corner in ALL_CORNERS:
+            (run / "spec" / bench / corner).mkdir(parents=True)
+            shutil.copy(netlist, run / "spec" / bench / corner / "cells.spice")
     if change:
         row, corner, text = change
         path = run / "spec" / "values.csv"
@@ -187,14 +194,40 @@ def test_targets_on_the_case():
 
 # COMMAND LINE
 
+def test_extracted_resistors_counted_in_drawn_cells_only():
+    assert extracted_resistors(CASES / "netlist" / "cells_rc") == 2
+    assert extracted_resistors(CASES / "netlist" / "cells_c") == 0
+    with pytest.raises(ResistanceError, match="no cell of this run comes from its layout"):
+        extracted_resistors(CASES / "netlist" / "cells_schematic")
+
+
+@pytest.mark.parametrize("netlist", ["cells_c", "cells_schematic"])
+def test_runs_without_resistance_fail(tmp_path, netlist):
+    rc_run = run_copy(tmp_path, "with_r", netlist=netlist)
+    c_run = run_copy(tmp_path, "c_only")
+
+    with pytest.raises((ResistanceError, DatasheetError)):
+        check_netlists(rc_run, c_run, ALL_CORNERS)
+
+
+def test_missing_netlist_fails(tmp_path):
+    rc_run = run_copy(tmp_path, "with_r")
+    c_run = run_copy(tmp_path, "c_only")
+    (c_run / "spec" / "hd3" / "ff_cold" / "cells.spice").unlink()
+
+    with pytest.raises(DatasheetError, match="run's netlist is unknown"):
+        check_netlists(rc_run, c_run, ALL_CORNERS)
+
+
 def test_agreeing_runs_pass(tmp_path):
     _, rc_config = write_configs(MODELS, CROSSINGS, tmp_path)
-    lines, missed = compare(CASES / "with_r", CASES / "c_only", rc_config, CROSSINGS, CROSSING_CORNERS)
+    rc_run, c_run = run_copy(tmp_path, "with_r"), run_copy(tmp_path, "c_only")
+    lines, missed = compare(rc_run, c_run, rc_config, CROSSINGS, CROSSING_CORNERS)
 
     assert missed == 0
     assert any(line.startswith("NF at 400 MHz") and "ss_hot_rlow" in line and "6.4" in line for line in lines)
 
-    result = run_compare(CASES / "with_r", CASES / "c_only", rc_config)
+    result = run_compare(rc_run, c_run, rc_config)
     assert result.returncode == 0, result.stderr
     assert "0 of 20 agreement checks missed" in result.stdout
 
@@ -202,7 +235,7 @@ def test_agreeing_runs_pass(tmp_path):
 def test_a_miss_fails_the_command(tmp_path):
     _, rc_config = write_configs(MODELS, CROSSINGS, tmp_path)
     rc_run = run_copy(tmp_path, "with_r", ("output_cm", "ff_cold", "7.0"))
-    result = run_compare(rc_run, CASES / "c_only", rc_config)
+    result = run_compare(rc_run, run_copy(tmp_path, "c_only"), rc_config)
 
     assert result.returncode != 0
     assert "MISSED output CM error at ff_cold: +5.5 mV against at most 5" in result.stdout

@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from vitrogain.datasheet import EXTRACTED, DatasheetError, extracted_cells
 from vitrogain.electrical import TableError, read_config, read_values
 
 LOCK_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -133,6 +134,31 @@ def figures_of(run, config, corners):
     return found
 
 
+def extracted_resistors(folder):
+    """Resistors in the extracted cells of a run folder's netlist, which the run must have."""
+    if not extracted_cells(folder):
+        raise ResistanceError(f"{folder}: no cell of this run comes from its layout")
+    count, extracted = 0, False
+    for line in (Path(folder) / "cells.spice").read_text().splitlines():
+        if line.startswith("* "):
+            extracted = bool(EXTRACTED.match(line))
+        elif extracted and line[:1] in "rR":
+            count += 1
+    return count
+
+
+def check_netlists(rc_run, c_run, corners):
+    """Every run folder of the resistance run holds more extracted resistors than its capacitance-only twin."""
+    benches = sorted({one.figure.partition(".")[0] for one in FIGURES})
+    for bench in benches:
+        for corner in corners:
+            with_r = extracted_resistors(Path(rc_run) / "spec" / bench / corner)
+            without_r = extracted_resistors(Path(c_run) / "spec" / bench / corner)
+            if with_r <= without_r:
+                raise ResistanceError(f"{bench} at {corner}: {with_r} extracted resistors with resistance "
+                                      f"against {without_r} without, so the runs are not what they claim")
+
+
 # CHECKS
 
 def agreement(figure, with_r, without_r):
@@ -192,6 +218,7 @@ def compare(rc_run, c_run, rc_config, c_config, crossings):
     corners = list(LOCK_CORNERS) + list(crossings)
     rc = figures_of(rc_run, rc_config, corners)
     c = figures_of(c_run, c_config, corners)
+    check_netlists(rc_run, c_run, corners)
     agreed = agreement_checks(rc, c)
     lines = ["Resistance-extracted stages (with R) against capacitance only (C only)", ""]
     lines += table(rc, c, corners) + [""]
@@ -224,7 +251,7 @@ def main(argv=None):
             return
         crossings = [name for name in args.crossings.split(",") if name]
         lines, missed = compare(args.rc, args.c, args.rc_config, args.c_config, crossings)
-    except (ResistanceError, TableError) as error:
+    except (ResistanceError, TableError, DatasheetError) as error:
         sys.exit(f"resistance: {error}")
     print("\n".join(lines))
     if missed:
