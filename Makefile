@@ -17,7 +17,7 @@ FIGURES ?= doc/figures
 ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
 .PHONY: setup typical test pytest signoff stages gmid crossings mismatch split bias-tilt detector-law plots layout layout-plots logic flow sequence-sim sequence-settling \
-	extracted-rc noise-breakdown
+	extracted-rc noise-breakdown tone-block
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -59,6 +59,13 @@ sequence-settling: setup layout
 	$(PYTHON) -m vitrogain.sequence --settling build/signoff/settling/spec/testmode_sequence/*/ \
 		> build/settling.log && cat build/settling.log
 	$(MAKE) sequence-sim
+
+# The whole sequence at the product's count with a 10 nF tone DC block in place of 1 nF.
+tone-block: setup layout sequence-sim
+	@mkdir -p build
+	@signoff sim $(CONFIG) testmode_sequence --corner tt,ss_cold --samples 0 -j 2 --at tone_block=10n \
+		--out build/signoff/tone_block > build/tone_block.log; \
+		status=$$?; cat build/tone_block.log; exit $$status
 
 logic:
 	bash tests/logic/run.sh

@@ -6,6 +6,7 @@ Tester's whole test-mode procedure in one transient, with the controller's RTL
 * count_cycles must be at least the controller's SETTLE_CYCLES. A shorter run loses
 * the last reading, and its failed measure voids the run.
 .param count_cycles=600 read_time=2u tone_wait=3u
+.param tone_block=1n
 .param settle_time={count_cycles*20n+200n} tone_time={tone_wait+100n}
 .param t_stop={1u + 2*settle_time + 4*read_time + 2*tone_time + 0.5u}
 .csparam t_stop={t_stop} read_time={read_time}
@@ -36,7 +37,7 @@ rrd reading 0 100k
 btone temf 0 v = 0.5 * sin(2*pi*10meg*time) * v(tone_on) / {vdd}
 vtone tsrc temf dc 0 ac 0
 rtone tsrc tblk 50
-ctone tblk tone 1n
+ctone tblk tone {tone_block}
 
 * SOURCE
 * two 50 ohm halves about a grounded centre, 1 nF board DC blocks
