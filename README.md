@@ -76,6 +76,9 @@ The stretch rows `iip3`, `sfdr` and `compression` gate nothing and are missed at
 | `make split` | each stage's own HD3 and the stage-2 pair's headroom at four places (results in doc/sizing.rst) |
 | `make bias-tilt` | the stage-1 tail's and pb1's reference currents at the four corners, from `vg_bias` alone |
 | `make sequence-settling` | the test-mode sequence with 30 us waits at tt and ss_cold, and the detector's settling after each change, which sets the controller's count |
+| `make tone-block` | the test-mode sequence at the product's count with a 10 nF tone DC block, at tt and ss_cold |
+| `make extracted-rc` | ac, noise, power, dc and hd3 on the stages extracted with resistance and with capacitance only, at the lock corners and the crossings, with each figure beside the other, the agreement checks (fails on a miss) and the margin targets |
+| `make noise-breakdown` | each device's and resistor's share of the output noise at 400 MHz at tt and ss_hot, on the schematic stages with the drawn heads and straps written in, and each strap's current and the supply current it costs |
 | `make detector-law` | the testmode bench at three tone levels, for the detector's square-law range |
 | `make logic`, `make flow` | the controller's testbenches in Icarus, and the stock OpenROAD flow on sky130hd |
 | `make gmid` | the gm/ID tables and their plot |
