@@ -7,7 +7,7 @@ SPLIT_CORNERS := tt,ss_hot,ss_cold,ff_hot_low
 CROSSING_BENCHES := ac noise hd3 function dc testmode
 MISMATCH_BENCHES := ac dc testmode
 LOCK_CORNERS := tt,ss_hot,ss_cold,ff_cold
-RC_BENCHES := ac noise power dc hd3
+RC_BENCHES := ac noise power dc
 RC := build/rc
 SIGNOFF_FLAGS ?=
 JOBS ?= $(shell nproc)
@@ -104,15 +104,19 @@ detector-law: layout
 
 # RESISTANCE
 # signoff sim fails on any missed row, and the crossings miss some, so its status is
-# left to the comparison, which fails on any figure that a run did not give.
+# left to the comparison, which fails on any figure that a run did not give. The tone
+# runs come last and apart, because with resistance each takes about 20 minutes, so
+# the other figures are kept if they are stopped.
 extracted-rc: layout
 	@mkdir -p $(RC)
 	$(PYTHON) -m vitrogain.resistance configs --models $(CONFIG) --crossings crossings/frontamp_crossings.toml --out $(RC)
 	-signoff sim $(RC)/frontamp_crossings_rc.toml $(RC_BENCHES) --corner $(LOCK_CORNERS),$(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out $(RC)/with_r > $(RC)/with_r.log
-	-signoff sim crossings/frontamp_crossings.toml $(RC_BENCHES) --corner $(LOCK_CORNERS),$(CROSSINGS) \
+	-signoff sim crossings/frontamp_crossings.toml $(RC_BENCHES) hd3 --corner $(LOCK_CORNERS),$(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out $(RC)/c_only > $(RC)/c_only.log
-	@$(PYTHON) -m vitrogain.resistance compare --rc $(RC)/with_r --c $(RC)/c_only \
+	-signoff sim $(RC)/frontamp_crossings_rc.toml hd3 --corner $(LOCK_CORNERS),$(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out $(RC)/with_r_tone > $(RC)/with_r_tone.log
+	@$(PYTHON) -m vitrogain.resistance compare --rc $(RC)/with_r $(RC)/with_r_tone --c $(RC)/c_only \
 		--rc-config $(RC)/frontamp_crossings_rc.toml --crossings $(CROSSINGS) > build/extracted-rc.txt; \
 		status=$$?; cat build/extracted-rc.txt; exit $$status
 

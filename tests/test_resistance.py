@@ -241,6 +241,35 @@ def test_a_miss_fails_the_command(tmp_path):
     assert "MISSED output CM error at ff_cold: +5.5 mV against at most 5" in result.stdout
 
 
+def test_missing_figures_are_printed_and_fail(tmp_path):
+    _, rc_config = write_configs(MODELS, CROSSINGS, tmp_path)
+    rc_run, c_run = run_copy(tmp_path, "with_r"), run_copy(tmp_path, "c_only")
+    path = rc_run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith(("hd3,", "iip3_transistor,", "noise_figure,tt,"))))
+    lines, missed = compare(rc_run, c_run, rc_config, CROSSINGS, CROSSING_CORNERS)
+
+    assert missed == 1 + 2 * 6 + 1
+    assert "  MISSED NF at 400 MHz at tt: not measured" in lines
+    assert "  MISSED NF at tt not measured, at most 5.0 dB" in lines
+    assert any(line.startswith("HD3 at 300 mVppd") and "not run" in line for line in lines)
+    assert "  with R: hd3.hd3_dbc at ss_hot_rlow" in lines
+
+
+def test_tone_figures_from_a_second_run(tmp_path):
+    _, rc_config = write_configs(MODELS, CROSSINGS, tmp_path)
+    rc_run, c_run = run_copy(tmp_path, "with_r"), run_copy(tmp_path, "c_only")
+    tone = tmp_path / "with_r_tone" / "spec"
+    tone.mkdir(parents=True)
+    path = rc_run / "spec" / "values.csv"
+    lines = path.read_text().splitlines(True)
+    path.write_text("".join(line for line in lines if not line.startswith("hd3,")))
+    (tone / "values.csv").write_text(lines[0] + "".join(line for line in lines if line.startswith("hd3,")))
+
+    assert compare([rc_run, tone.parent], c_run, rc_config, CROSSINGS, CROSSING_CORNERS)[1] == 0
+    assert compare(rc_run, c_run, rc_config, CROSSINGS, CROSSING_CORNERS)[1] == 6
+
+
 def test_a_missing_run_fails_the_command(tmp_path):
     _, rc_config = write_configs(MODELS, CROSSINGS, tmp_path)
     result = run_compare(tmp_path / "absent", CASES / "c_only", rc_config)

@@ -106,17 +106,25 @@ def write_configs(models, crossings, out):
 
 # FIGURES OF A RUN
 
-def figures_of(run, config, corners):
-    """{figure: {corner: value}} at the given corners, from a run's spec/values.csv.
+def as_list(runs):
+    return [runs] if isinstance(runs, (str, Path)) else list(runs)
+
+
+def figures_of(runs, config, corners, require=True):
+    """{figure: {corner: value}} at the given corners, from the spec/values.csv of one or more runs.
 
     Each figure is read through the first corner row that names it, so a figure
-    held by two rows (the gain and its ceiling) is read once. Every figure of
-    FIGURES must be there at every corner.
+    held by two rows (the gain and its ceiling) is read once. With require, every
+    figure of FIGURES must be there at every corner; without it, what is missing
+    is left out of the result.
     """
     names, rows = read_config(config)
     if missing := [corner for corner in corners if corner not in names]:
         raise ResistanceError(f"{config}: no corner {', '.join(missing)}")
-    values = read_values(Path(run) / "spec" / "values.csv", names)
+    values = {}
+    for run in as_list(runs):
+        for row, entries in read_values(Path(run) / "spec" / "values.csv", names).items():
+            values.setdefault(row, []).extend(entries)
     found = {}
     for wanted in FIGURES:
         row = next((row for row in rows if row.figure == wanted.figure and not row.samples), None)
@@ -126,12 +134,17 @@ def figures_of(run, config, corners):
         for corner, sample, value, _ in values.get(row.name, []):
             if sample is None:
                 if corner in at and at[corner] != value:
-                    raise ResistanceError(f"{run}: {wanted.figure} has two values at {corner}")
+                    raise ResistanceError(f"{wanted.figure} has two values at {corner}")
                 at[corner] = value
-        if missing := [corner for corner in corners if corner not in at]:
-            raise ResistanceError(f"{run}: no {wanted.figure} at {', '.join(missing)}")
-        found[wanted.figure] = {corner: at[corner] for corner in corners}
+        if require and (missing := [corner for corner in corners if corner not in at]):
+            raise ResistanceError(f"{', '.join(map(str, as_list(runs)))}: no {wanted.figure} at {', '.join(missing)}")
+        found[wanted.figure] = {corner: at[corner] for corner in corners if corner in at}
     return found
+
+
+def missing_figures(found, corners):
+    return [f"{figure.figure} at {corner}" for figure in FIGURES for corner in corners
+            if corner not in found[figure.figure]]
 
 
 def extracted_resistors(folder):
@@ -147,13 +160,23 @@ def extracted_resistors(folder):
     return count
 
 
-def check_netlists(rc_run, c_run, corners):
-    """Every run folder of the resistance run holds more extracted resistors than its capacitance-only twin."""
+def run_folder(runs, bench, corner):
+    return next((Path(run) / "spec" / bench / corner for run in as_list(runs)
+                 if (Path(run) / "spec" / bench / corner).is_dir()), None)
+
+
+def check_netlists(rc_runs, c_runs, corners):
+    """Every run folder with resistance holds more extracted resistors than its capacitance-only twin.
+
+    A bench and corner that either side did not run is left to the missing figures.
+    """
     benches = sorted({one.figure.partition(".")[0] for one in FIGURES})
     for bench in benches:
         for corner in corners:
-            with_r = extracted_resistors(Path(rc_run) / "spec" / bench / corner)
-            without_r = extracted_resistors(Path(c_run) / "spec" / bench / corner)
+            rc_folder, c_folder = run_folder(rc_runs, bench, corner), run_folder(c_runs, bench, corner)
+            if rc_folder is None or c_folder is None:
+                continue
+            with_r, without_r = extracted_resistors(rc_folder), extracted_resistors(c_folder)
             if with_r <= without_r:
                 raise ResistanceError(f"{bench} at {corner}: {with_r} extracted resistors with resistance "
                                       f"against {without_r} without, so the runs are not what they claim")
@@ -169,31 +192,46 @@ def agreement(figure, with_r, without_r):
 
 
 def agreement_checks(rc, c, corners=LOCK_CORNERS):
-    """[(text, met)] for every figure with a tolerance at every lock corner."""
+    """[(text, met)] for every figure with a tolerance at every lock corner; a missing figure is a miss."""
     checks = []
     for figure in FIGURES:
         if figure.agree is None:
             continue
         for corner in corners:
+            if corner not in rc[figure.figure] or corner not in c[figure.figure]:
+                checks.append((f"{figure.label} at {corner}: not measured", False))
+                continue
             difference, allowed = agreement(figure, rc[figure.figure][corner], c[figure.figure][corner])
             checks.append((f"{figure.label} at {corner}: {difference:+.3g} {figure.unit} "
                            f"against at most {allowed:.3g}", abs(difference) <= allowed))
     return checks
 
 
+def limit_check(name, unit, limit, values, corner, test):
+    if corner not in values:
+        return (f"{name} at {corner} not measured, {limit}", False)
+    return (f"{name} at {corner} {values[corner]:.4g} {unit}, {limit}", test(values[corner]))
+
+
 def target_checks(rc, crossings):
-    """[(text, met)] of the margin targets on the resistance-extracted figures."""
+    """[(text, met)] of the margin targets on the resistance-extracted figures; a missing figure is a miss."""
     nf, s11 = rc["noise.nf_400m_db"], rc["ac.s11_max_db"]
     gain, power = rc["ac.gain_100m_db"], rc["power.power_mw"]
-    checks = [(f"NF at tt {nf['tt']:.3g} dB, at most 5.0 dB", nf["tt"] <= 5.0)]
-    checks += [(f"NF at {corner} {nf[corner]:.3g} dB, at most 5.5 dB", nf[corner] <= 5.5) for corner in LOCK_CORNERS]
-    checks += [(f"NF at {corner} {nf[corner]:.3g} dB, at most 6.5 dB", nf[corner] <= 6.5) for corner in crossings]
-    checks += [(f"S11 at {corner} {s11[corner]:.3g} dB, at most -15 dB", s11[corner] <= -15) for corner in LOCK_CORNERS]
-    checks.append((f"power at tt {power['tt']:.4g} mW, at most 31.5 mW", power["tt"] <= 31.5))
-    checks += [(f"gain at {corner} {gain[corner]:.4g} dB, 12 to 18.5 dB", 12 <= gain[corner] <= 18.5)
+    checks = [limit_check("NF", "dB", "at most 5.0 dB", nf, "tt", lambda value: value <= 5.0)]
+    checks += [limit_check("NF", "dB", "at most 5.5 dB", nf, corner, lambda value: value <= 5.5)
                for corner in LOCK_CORNERS]
-    spread = max(gain[corner] for corner in LOCK_CORNERS) - min(gain[corner] for corner in LOCK_CORNERS)
-    checks.append((f"gain spread over the lock corners {spread:.3g} dB, at most 2.5 dB", spread <= 2.5))
+    checks += [limit_check("NF", "dB", "at most 6.5 dB", nf, corner, lambda value: value <= 6.5)
+               for corner in crossings]
+    checks += [limit_check("S11", "dB", "at most -15 dB", s11, corner, lambda value: value <= -15)
+               for corner in LOCK_CORNERS]
+    checks.append(limit_check("power", "mW", "at most 31.5 mW", power, "tt", lambda value: value <= 31.5))
+    checks += [limit_check("gain", "dB", "12 to 18.5 dB", gain, corner, lambda value: 12 <= value <= 18.5)
+               for corner in LOCK_CORNERS]
+    if all(corner in gain for corner in LOCK_CORNERS):
+        spread = max(gain[corner] for corner in LOCK_CORNERS) - min(gain[corner] for corner in LOCK_CORNERS)
+        checks.append((f"gain spread over the lock corners {spread:.3g} dB, at most 2.5 dB", spread <= 2.5))
+    else:
+        checks.append(("gain spread over the lock corners: not measured", False))
     return checks
 
 
@@ -201,12 +239,18 @@ def target_checks(rc, crossings):
 
 def table(rc, c, corners):
     width = max(len(figure.label) for figure in FIGURES) + 2
+
+    def cell(values, corner):
+        return f"{values[corner]:10.4g}" if corner in values else f"{'not run':>10s}"
+
     lines = [f"{'figure':{width}s}{'corner':16s}{'with R':>10s}{'C only':>10s}{'change':>10s}"]
     for figure in FIGURES:
+        with_r, without_r = rc[figure.figure], c[figure.figure]
         for corner in corners:
-            with_r, without_r = rc[figure.figure][corner], c[figure.figure][corner]
-            lines.append(f"{figure.label:{width}s}{corner:16s}{with_r:10.4g}{without_r:10.4g}"
-                         f"{with_r - without_r:+10.3g} {figure.unit}")
+            change = (f"{with_r[corner] - without_r[corner]:+10.3g}" if corner in with_r and corner in without_r
+                      else f"{'':10s}")
+            lines.append(f"{figure.label:{width}s}{corner:16s}{cell(with_r, corner)}{cell(without_r, corner)}"
+                         f"{change} {figure.unit}")
     return lines
 
 
@@ -214,11 +258,12 @@ def verdict_lines(title, checks):
     return [title] + [f"  {'met   ' if met else 'MISSED'} {text}" for text, met in checks]
 
 
-def compare(rc_run, c_run, rc_config, c_config, crossings):
+def compare(rc_runs, c_runs, rc_config, c_config, crossings):
+    """Printed lines and the number of agreement checks missed or figures missing."""
     corners = list(LOCK_CORNERS) + list(crossings)
-    rc = figures_of(rc_run, rc_config, corners)
-    c = figures_of(c_run, c_config, corners)
-    check_netlists(rc_run, c_run, corners)
+    rc = figures_of(rc_runs, rc_config, corners, require=False)
+    c = figures_of(c_runs, c_config, corners, require=False)
+    check_netlists(rc_runs, c_runs, corners)
     agreed = agreement_checks(rc, c)
     lines = ["Resistance-extracted stages (with R) against capacitance only (C only)", ""]
     lines += table(rc, c, corners) + [""]
@@ -226,7 +271,11 @@ def compare(rc_run, c_run, rc_config, c_config, crossings):
     lines += verdict_lines("Targets on the resistance-extracted figures (not gated here)", target_checks(rc, crossings))
     missed = sum(not met for _, met in agreed)
     lines += ["", f"{missed} of {len(agreed)} agreement checks missed"]
-    return lines, missed
+    missing = [f"with R: {text}" for text in missing_figures(rc, corners)]
+    missing += [f"C only: {text}" for text in missing_figures(c, corners)]
+    if missing:
+        lines += [f"{len(missing)} figures missing, which fails the comparison:"] + [f"  {text}" for text in missing]
+    return lines, missed + len(missing)
 
 
 def main(argv=None):
@@ -237,8 +286,8 @@ def main(argv=None):
     configs.add_argument("--crossings", default="crossings/frontamp_crossings.toml")
     configs.add_argument("--out", default="build/rc")
     held = commands.add_parser("compare", help="print both runs' figures and the checks")
-    held.add_argument("--rc", required=True, help="run folder of the resistance-extracted stages")
-    held.add_argument("--c", required=True, help="run folder of the capacitance-only stages")
+    held.add_argument("--rc", nargs="+", required=True, help="run folders of the resistance-extracted stages")
+    held.add_argument("--c", nargs="+", required=True, help="run folders of the capacitance-only stages")
     held.add_argument("--rc-config", default=f"build/rc/{CROSSINGS_FILE}")
     held.add_argument("--c-config", default="crossings/frontamp_crossings.toml")
     held.add_argument("--crossings", required=True, help="crossing corners, with commas between them")
