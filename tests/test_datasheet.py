@@ -1,3 +1,5 @@
+"""Tests of the datasheet's curves and of its electrical table."""
+
 import math
 import shutil
 import subprocess
@@ -357,6 +359,11 @@ def figure_run(tmp_path):
     model = run / "spec" / "model" / "tt"
     model.mkdir(parents=True)
     shutil.copy(SHEET / "model_ail.txt", model)
+    for corner in datasheet.PSRR_CORNERS:
+        folder = run / "spec" / "psrr" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(SHEET / "psrr_curves.txt", folder)
+        shutil.copy(TABLE / "run" / "spec" / "ac" / "tt" / "cells.spice", folder)
     return run
 
 
@@ -386,6 +393,32 @@ def test_garbled_table_fails_its_figure(tmp_path):
     with pytest.raises(DatasheetError, match="do not rise"):
         datasheet.compression_curves(run, tmp_path / "compression.png")
     assert not (tmp_path / "compression.png").exists()
+
+
+def test_supply_rejection_curves_known_answer():
+    frequency, dm, cm = datasheet.read_psrr(SHEET / "psrr_curves.txt")
+
+    assert len(frequency) == 11
+    assert np.interp(8, np.log10(frequency), dm) == pytest.approx(-60 + 10 * math.log10(2), abs=1e-6)
+    assert np.interp(6, np.log10(frequency), cm) == pytest.approx(-12 - 10 * math.log10(2), abs=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("psrr_columns.txt", "expected columns frequency dm cm"),
+    ("psrr_garbled.txt", "unreadable number"),
+    ("psrr_order.txt", "frequency is not increasing"),
+    ("psrr_absent.txt", "no such supply rejection curves file"),
+])
+def test_supply_rejection_curves_rejected(name, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_psrr(SHEET / name)
+
+
+def test_supply_rejection_needs_ss_cold(tmp_path):
+    run = figure_run(tmp_path)
+    shutil.rmtree(run / "spec" / "psrr" / "ss_cold")
+    with pytest.raises(DatasheetError, match="no run folder of bench psrr at ss_cold"):
+        datasheet.supply_rejection(run, tmp_path / "supply_rejection.png")
 
 
 def test_source_comes_from_the_run_netlist(tmp_path):

@@ -15,6 +15,8 @@ REFERENCE_HZ = 100e6                          # the gain rows' own reference
 NOISE_POINT_HZ = 400e6
 NOISE_AGREEMENT_DB = 0.01
 MODEL_AIL_COLUMNS = ["frequency", "gain_db", "gain_rg0_db"]
+PSRR_COLUMNS = ["frequency", "dm", "cm"]
+PSRR_CORNERS = ("tt", "ss_cold")
 DPI = 80
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ")
 
@@ -72,6 +74,16 @@ def read_model_ail(path):
     if header != MODEL_AIL_COLUMNS:
         raise DatasheetError(f"{path}: expected columns {' '.join(MODEL_AIL_COLUMNS)}, "
                              f"found {' '.join(header)}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: frequency is not increasing")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def read_psrr(path):
+    """Frequency and the differential and common-mode output per volt of supply in dB."""
+    header, data = read_table(path, "supply rejection curves", DatasheetError, min_rows=2)
+    if header != PSRR_COLUMNS:
+        raise DatasheetError(f"{path}: expected columns {' '.join(PSRR_COLUMNS)}, found {' '.join(header)}")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise DatasheetError(f"{path}: frequency is not increasing")
     return data[:, 0], data[:, 1], data[:, 2]
@@ -237,11 +249,28 @@ def active_inductor(run, path):
     finish(plt, figure, (axis,), path)
 
 
+def supply_rejection(run, path):
+    folders = [run_folder(run, "psrr", corner) for corner in PSRR_CORNERS]
+    source = one_source(folders)
+    curves = {corner: read_psrr(folder / "psrr_curves.txt") for corner, folder in zip(PSRR_CORNERS, folders)}
+
+    plt, figure, (axis,) = new_figure()
+    for corner, (frequency, dm, cm) in curves.items():
+        line, = axis.semilogx(frequency, cm, label=f"common mode, {corner}")
+        axis.semilogx(frequency, dm, color=line.get_color(), linestyle="--", label=f"differential, {corner}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output per volt on vdd (dB)")
+    axis.set_title(f"Supply rejection, {source}")
+    axis.legend()
+    finish(plt, figure, (axis,), path)
+
+
 FIGURES = {
     "gain_s11": gain_s11,
     "noise_figure": noise_figure,
     "compression": compression_curves,
     "active_inductor": active_inductor,
+    "supply_rejection": supply_rejection,
 }
 
 
