@@ -67,6 +67,7 @@ def test_resistance_only_under_drawn_cells():
     assert cells["vg_stage2"]["parasitics"] == "rc"
     assert "parasitics" not in cells["vg_bias"]
     assert tomllib.loads(text)["include"] == "tests/cases/resistance/limits.toml"
+    assert tomllib.loads(text)["patience"] == 4
 
 
 def test_no_drawn_cell_fails():
@@ -268,6 +269,16 @@ def test_tone_figures_from_a_second_run(tmp_path):
 
     assert compare([rc_run, tone.parent], c_run, rc_config, CROSSINGS, CROSSING_CORNERS)[1] == 0
     assert compare(rc_run, c_run, rc_config, CROSSINGS, CROSSING_CORNERS)[1] == 6
+
+
+def test_a_run_with_no_values_leaves_its_figures_missing(tmp_path):
+    _, rc_config = write_configs(MODELS, CROSSINGS, tmp_path)
+    rc_run, c_run = run_copy(tmp_path, "with_r"), run_copy(tmp_path, "c_only")
+    empty = tmp_path / "with_r_tone" / "spec"
+    empty.mkdir(parents=True)
+    (empty / "values.csv").write_text("row,where,value,unit,netlist\n")
+
+    assert compare([rc_run, empty.parent], c_run, rc_config, CROSSINGS, CROSSING_CORNERS)[1] == 0
 
 
 def test_a_missing_run_fails_the_command(tmp_path):

@@ -12,6 +12,7 @@ from vitrogain.electrical import TableError, read_config, read_values
 
 LOCK_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 MODELS_FILE = "frontamp_rc.toml"
+PATIENCE = 4                                  # the tone transient with resistance outlasts signoff's 30 minutes
 CROSSINGS_FILE = "frontamp_crossings_rc.toml"
 
 
@@ -61,6 +62,8 @@ def with_resistance(text, source):
         raise ResistanceError(f"{source}: no cell has a layout, so there is nothing to extract")
     if owned := [cell["name"] for cell in parsed.get("cell", []) if "parasitics" in cell]:
         raise ResistanceError(f"{source}: {', '.join(owned)} already set parasitics")
+    if "patience" in parsed:
+        raise ResistanceError(f"{source}: already sets patience")
 
     lines, table = [], ""
     for line in text.splitlines():
@@ -69,7 +72,7 @@ def with_resistance(text, source):
             table = header[1]
         elif table == "cell" and re.match(r"^\s*layout\s*=", line):
             lines.append('parasitics = "rc"')
-    result = "\n".join([generated_line(source)] + lines) + "\n"
+    result = "\n".join([generated_line(source), f"patience = {PATIENCE}"] + lines) + "\n"
 
     cells = parse(result, "the configuration with resistance").get("cell", [])
     marked = [cell["name"] for cell in cells if cell.get("parasitics") == "rc"]
@@ -123,7 +126,12 @@ def figures_of(runs, config, corners, require=True):
         raise ResistanceError(f"{config}: no corner {', '.join(missing)}")
     values = {}
     for run in as_list(runs):
-        for row, entries in read_values(Path(run) / "spec" / "values.csv", names).items():
+        path = Path(run) / "spec" / "values.csv"
+        # A run whose every simulation failed leaves the header alone, and its figures
+        # are then reported missing rather than stopping the table.
+        if path.is_file() and len(path.read_text().split()) == 1:
+            continue
+        for row, entries in read_values(path, names).items():
             values.setdefault(row, []).extend(entries)
     found = {}
     for wanted in FIGURES:
