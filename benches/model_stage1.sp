@@ -5,7 +5,7 @@ Stage 1 alone for the model, with its bias, the 100 ohm source and stage 2 behin
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias vdd ibias 50u
-xbias ibias nb1 pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
+xbias ibias nb1ref pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
 
 * SOURCE
 * two 50 ohm halves about a grounded centre, 1 nF board DC blocks
@@ -23,7 +23,7 @@ vsinn inn s1inn 0
 vsx1p x1p s1x1p 0
 vsx1n x1n s1x1n 0
 vspb1 pb1 s1pb1 0
-xs1 s1inp s1inn s1x1p s1x1n nb1 s1pb1 vdd 0 vg_stage1
+xs1 s1inp s1inn s1x1p s1x1n nb1ref s1pb1 vdd 0 vg_stage1
 
 * STAGE 2 AND LOAD
 xs2 x1p x1n outp outn vg2 pbl vrep vdd 0 vg_stage2
@@ -55,7 +55,7 @@ set wr_singlescale
 
 * OPERATING POINT
 op
-print v(inp) v(inn) v(x1p) v(x1n) v(pb1) v(xs1.inpg) v(xs1.tail) > stage1_op.txt
+print v(inp) v(inn) v(x1p) v(x1n) v(pb1) v(xs1.tail) > stage1_op.txt
 
 * DIFFERENTIAL TRANSFER
 tran 1n 5.01u 1.01u 5n

@@ -6,7 +6,7 @@ Stage 2 alone for the model, with its bias, driven like stage 1's output and int
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias vdd ibias 50u
-xbias ibias nb1 pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
+xbias ibias nb1ref pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
 
 * DRIVE
 * stage 1's output level and resistance, each half

@@ -6,7 +6,7 @@ Stage 2 alone for the model, a 10 MHz tone at several levels from a source like 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias vdd ibias 50u
-xbias ibias nb1 pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
+xbias ibias nb1ref pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
 
 * DRIVE
 * The tone starts at the phase where the coupling capacitors' steady charge

@@ -3,7 +3,7 @@ Stage 1 input match with its bias block and the real stage 2 behind it
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias vdd ibias 50u
-xbias ibias nb1 pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
+xbias ibias nb1ref pb1 vg2 pbl vrep vrep nbd vdd 0 vg_bias
 
 * SOURCE
 * two 50 ohm halves about a grounded centre, 1 nF board DC blocks
@@ -16,7 +16,7 @@ cbp ap inp 1n
 cbn an inn 1n
 
 * STAGES AND LOAD
-xs1 inp inn x1p x1n nb1 pb1 vdd 0 vg_stage1
+xs1 inp inn x1p x1n nb1ref pb1 vdd 0 vg_stage1
 xs2 x1p x1n outp outn vg2 pbl vrep vdd 0 vg_stage2
 rload outp outn 1k
 clp outp 0 150f

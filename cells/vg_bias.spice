@@ -1,4 +1,4 @@
-.subckt vg_bias ibias nb1 pb1 vg2 pbl vrep vsns nbd vdd vss
+.subckt vg_bias ibias nb1ref pb1 vg2 pbl vrep vsns nbd vdd vss
 
 * INPUT DIODE
 XMin ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, wide for the copies' VDsat
@@ -22,18 +22,15 @@ XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=
 
 * NB1 TILT
 * A second output of the reference, less the share that XRsh takes across the
-* diode, feeds the stage-1 tail alone. That share falls with temperature, mostly
-* because XRsh rises with it in the kit's res_high_po model, so the tail rises
-* faster than pb1 does. The hot corner gains noise figure and the cold one keeps
-* its IIP3, while stage 2 and the bleeds stay on pb1.
+* stage-1 unit diode, feeds the stage-1 tail alone. That share falls with
+* temperature, mostly because XRsh rises with it in the kit's res_high_po model,
+* so the tail rises faster than pb1 does. The hot corner gains noise figure and
+* the cold one keeps its IIP3, while stage 2 and the bleeds stay on pb1. The unit
+* diode and its filter sit in vg_stage1, beside the tail, so that both share the
+* tail's source strap.
 XMw1 nb1ref wref w1src vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ copy of XMw
 XRw1 vdd w1src vss sky130_fd_pr__res_high_po w=1.41 l=9
 XRsh nb1ref vss vss sky130_fd_pr__res_high_po w=1.41 l=100
-XMn1ref nb1ref nb1ref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the nb1 unit, about 50 uA at tt
-
-* NB1 FILTER
-* 10 kohm and the stage-1 tail gates (about 3 pF) filter the reference's noise.
-XRnb1 nb1ref nb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * FIXED PMOS REFERENCE
 * The detector and the OTA keep a plain copy of ibias, so that their bias does not move with the gain-tracking current.

@@ -12,13 +12,24 @@ STAGE1 = {
     "pair": {"w": 408, "l": 0.25, "nf": 48},
     "tail": {"w": 1000, "l": 0.5, "nf": 50},
     "bleed": {"w": 420, "l": 0.5, "nf": 28},
-    "rl": {"w": 6, "l": 19.3, "parallel": 2},
-    "rf": {"w": 4, "l": 26.2, "parallel": 2},
-    "stopper": {"w": 16, "l": 1},
+    "unit": {"w": 5, "l": 0.5},               # nb1 unit diode, beside the tail
+    "filter": {"w": 0.35, "l": 10},           # res_high_po from the unit diode to the tail gates
+    "snub_r": {"w": 60, "l": 0.15, "nf": 4},  # tail snubber, triode
+    "snub_c": {"w": 200, "l": 2, "nf": 8},    # tail snubber, gate capacitor
+    "rl": {"w": 6, "l": 18.62, "parallel": 2, "rows": 7},
+    "rf": {"w": 4, "l": 24.99, "parallel": 2, "rows": 7},
 }
 
-# Branch currents of stage 1, mA, for the ratings below.
+# Branch currents of stage 1, mA, for the ratings below. Operating points of the schematic at
+# the lock corners and crossings; the largest is at ss, 1.71 V, 85 C with low resistors.
 STAGE1_BRANCHES = {
+    "tail": 13.8,    # 11.5 mA
+    "drain": 6.9,    # one side of the pair, 5.75 mA
+    "rl": 4.2,       # 3.5 mA
+    "bleed": 2.7,    # 2.25 mA
+    "rf": 1.3,       # no DC; 1.1 mA peak of signal at the input P1dB
+    "vdd": 13.8,     # both loads and bleeds, 11.5 mA
+    "vss": 13.9,     # tail and unit diode, 11.56 mA
 }
 
 
@@ -486,43 +497,124 @@ def buses(wiring, row, nets, spans):
 
 # STAGE 1
 PAIR_ROWS = ("b", "a", "a", "b")    # first unit of each pair row, bottom up
+SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047}
+VIA_OHM = {VIA1: 4.5, VIA2: 3.41, VIA3: 3.41}
+
+
+def cuts_in(d, layer, x0, y0, x1, y1):
+    """Cuts of one layer already placed inside a rectangle."""
+    return sum(1 for cell in d.placed.get(layer, {}).values() for x, y in cell
+               if x0 - 1e-6 <= x and x + 0.1 <= x1 + 1e-6 and y0 - 1e-6 <= y and y + 0.1 <= y1 + 1e-6)
+
+
+def strap(level, length, width):
+    return SHEET[level] * length / width
+
+
+def taps_beside(d, row0, row1):
+    """p+ tap strips in local interconnect either side of a block of rows, so no finger is
+    more than 15 um from a substrate tap."""
+    for x0, x1 in ((row0["x0"] - 0.71, row0["x0"] - 0.3), (row0["x1"] + 0.3, row0["x1"] + 0.71)):
+        y0, y1 = row0["y0"], row1["y1"]
+        d.box(TAP, x0, y0, x1, y1)
+        d.box(PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        d.box(LI, x0, y0, x1, y1)
+        d.cuts(LICON, x0, y0, x1, y1, CONTACT, 0.17, 0.12)
 
 
 def stage1():
     d = Drawing("vg_stage1")
     wiring = Wiring(d)
     pair, tail, bleed = STAGE1["pair"], STAGE1["tail"], STAGE1["bleed"]
+    unit, filter_, snub_r, snub_c = STAGE1["unit"], STAGE1["filter"], STAGE1["snub_r"], STAGE1["snub_c"]
     for device in (bleed, tail):
         if device["nf"] % 2:
             raise ValueError("stage 1 bleeds and tail need an even nf: two rows of two-finger units")
     if pair["nf"] % len(PAIR_ROWS):
         raise ValueError(f"the stage-1 pair needs an nf that splits into {len(PAIR_ROWS)} rows of two-finger units")
-    trunk_width = 1.0
-    x1n_trunk = row_width(pair["l"], 2 * (pair["nf"] // len(PAIR_ROWS)) + 2) / 2 + 1.4
-    gate_trunk = x1n_trunk + 1.5
-    stopper = STAGE1["stopper"]
-    port_line = gate_trunk + stopper["l"] + 0.57    # over the stopper's outer head
-    bleed_units = bleed["nf"] // 2
-    bleed_width = row_width(bleed["l"], bleed_units * 2 + 2)
-    tail_width = row_width(tail["l"], tail["nf"] // 2 + 2)
     rl, rf = STAGE1["rl"], STAGE1["rf"]
-    rl_w, rf_w = rl["w"] / rl["parallel"], rf["w"] / rf["parallel"]
     if rl["parallel"] != 2 or rf["parallel"] != 2:
         raise ValueError("the resistor group holds RL and Rf as two parallel segments each")
+
+    trunk_width = 2.0
+    x1n_trunk = row_width(pair["l"], 2 * (pair["nf"] // len(PAIR_ROWS)) + 2) / 2 + 1.4 + trunk_width / 2
+    gate_trunk = x1n_trunk + trunk_width + 0.5
+    bleed_width = row_width(bleed["l"], bleed["nf"] + 2)
+    tail_width = row_width(tail["l"], tail["nf"] // 2 + 2)
+    unit_width = row_width(unit["l"], 3)
+    snub_r_width = row_width(snub_r["l"], snub_r["nf"])
+    snub_c_width = row_width(snub_c["l"], snub_c["nf"])
+    rl_w, rf_w = rl["w"] / rl["parallel"], rf["w"] / rf["parallel"]
     slots = [("dummy", 1.0), ("rf1", rf_w), ("rl1", rl_w), ("rl2", rl_w), ("rf2", rf_w)]
     slots += [(name, w) for name, w in reversed(slots)]
     group = sum(w for _, w in slots) + (len(slots) - 1) * RES_GAP
-    half = max(bleed_width / 2 + 0.7 + 0.41 + 0.18 + 0.6, tail_width / 2 + 1.0, port_line + 1.2, group / 2 + 0.7)
+    unit_x1 = -tail_width / 2 - 1.8
+    filter_x0 = unit_x1 - unit_width - 1.5 - filter_["w"]
+    snub_x0 = tail_width / 2 + 1.0
+    spine = snub_x0 + snub_r_width + 1.0       # left edge of the metal4 vdd spine
+    half = max(bleed_width / 2 + 0.7 + 0.41 + 0.18 + 0.6, -filter_x0 + 1.2, spine + 1.6,
+               gate_trunk + trunk_width / 2 + 0.8, group / 2 + 0.7)
+
+    # TAIL SNUBBER, TRIODE NMOS AND GATE CAPACITOR, GATES ON VDD BELOW
+    y = 0.0
+    gates, strips = ["vdd"] * snub_c["nf"], ["snub"] * (snub_c["nf"] + 1)
+    cap = mos(d, wiring, -snub_c_width / 2, y, "n", snub_c["l"], snub_c["w"] / snub_c["nf"], gates, strips,
+              ["bottom"] * len(gates))
+    gates = ["vdd"] * snub_r["nf"]
+    triode_strips = ["tail" if k % 2 == 0 else "snub" for k in range(snub_r["nf"] + 1)]
+    triode = mos(d, wiring, snub_x0, y, "n", snub_r["l"], snub_r["w"] / snub_r["nf"], gates, triode_strips,
+                 ["bottom"] * len(gates))
+    g0, g1 = gate_bus(d, cap, "bottom", cap["x0"], spine + 1.0)
+    d.box(NPC, cap["x0"], g0 - 0.04, triode["x1"], g1 + 0.04)
+    d.stack(spine, g0, spine + 1.0, g1 + 0.6, "m1", "m4")
+    taps_beside(d, cap, cap)
+    snub_y = y + 3.0
+    wiring.row("snub", cap["x0"], triode["x1"], snub_y, 2.0)
+    band_top = cap["y1"]
 
     # TAIL, TWO ROWS
     tail_w = tail["w"] / tail["nf"]
     tail_fingers = tail["nf"] // 2
-    width = row_width(tail["l"], tail_fingers + 2)
     gates, strips = plain_row(tail_fingers, "nb1", "vss", "tail")
-    low = mos(d, wiring, -width / 2, 0, "n", tail["l"], tail_w, gates, strips, ["top"] * len(gates))
-    high = mos(d, wiring, -width / 2, tail_w + ROW_GAP, "n", tail["l"], tail_w, gates, strips, ["bottom"] * len(gates))
+    y = band_top + 1.2
+    low = mos(d, wiring, -tail_width / 2, y, "n", tail["l"], tail_w, gates, strips, ["top"] * len(gates))
+    high = mos(d, wiring, -tail_width / 2, y + tail_w + ROW_GAP, "n", tail["l"], tail_w, gates, strips,
+               ["bottom"] * len(gates))
     n0, n1 = channel(d, low, high, True)
-    d.label("m1", "nb1", low["x0"], n0, low["x0"] + 1.0, n1)
+    taps_beside(d, low, high)
+    tail_bus = 4.0
+    tail_trunks = (-6.0, 0.0, 6.0)
+    vss_stacks = (-9.0, -3.0, 3.0, 9.0)
+    bus_y = {}
+    for row in (low, high):
+        for k, net in enumerate(("vss", "tail")):
+            yc = row["y0"] + (k + 0.5) * tail_w / 2
+            reach = (-half - 0.41, half + 0.41) if net == "vss" else (row["x0"], triode["x1"])
+            wiring.row(net, reach[0], reach[1], yc, tail_bus)
+            bus_y.setdefault(net, []).append(yc)
+
+    # triode drains up to the lower tail bus
+    for net, x in zip(triode_strips, triode["strips"]):
+        if net == "tail":
+            wiring.column("tail", x, triode["y1"] - 0.5, bus_y["tail"][0] + tail_bus / 2)
+
+    # nb1 unit diode, its source on the lower row's vss strap
+    gates, strips = plain_row(1, "nb1ref", "nb1ref", "vss")
+    diode = mos(d, wiring, unit_x1 - unit_width, bus_y["vss"][0] - unit["w"] / 2, "n", unit["l"], unit["w"],
+                gates, strips, ["top"] * len(gates))
+    p0, p1 = diode["gate_y"]["top"]
+    for x in diode["strips"][:2]:
+        wiring.column("nb1ref", x, diode["y1"] - 0.5, p1)
+    pad = diode["pads"]["top"][0]
+
+    # filter to the tail gates, its top head on the gate channel
+    filter_y = n0 - filter_["l"] - 1.0
+    (b0, b1), (t0, t1) = res_high(d, filter_x0, filter_y, filter_["w"], filter_["l"])
+    fx = filter_x0 + filter_["w"] / 2
+    d.box(M1, fx - 0.125, p0, pad[2], p1)
+    d.box(M1, fx - 0.125, b0, fx + 0.125, p1)
+    d.box(M1, fx - 0.125, n0, low["x0"], n1)
+    d.label("m1", "nb1ref", diode["strips"][0] - 0.13, p0, diode["strips"][1] + 0.13, p1)
 
     # INPUT PAIR, FOUR ROWS IN A B B A ORDER
     # The outer rows start with B and the inner rows with A, so both devices
@@ -530,80 +622,69 @@ def stage1():
     pair_w = pair["w"] / pair["nf"]
     units = pair["nf"] // len(PAIR_ROWS)
     width = row_width(pair["l"], units * 2 + 2)
-    drain, gate = {"a": "x1n", "b": "x1p"}, {"a": "inpg", "b": "inng"}
+    drain, gate = {"a": "x1n", "b": "x1p"}, {"a": "inp", "b": "inn"}
     rows = []
     y = high["y1"] + BAR_GAP + BAR + 0.3 + GATE_REACH
     for first in PAIR_ROWS:
         gates, strips = unit_row(pair_pattern(units, first), gate, drain, "tail")
         rows.append(mos(d, wiring, -width / 2, y, "n", pair["l"], pair_w, gates, strips, ["both"] * len(gates)))
         y += pair_w + PAIR_GAP
-    ends_x = {"inpg": -gate_trunk - 0.5, "inng": gate_trunk + 0.5}
-    extents = [gate_tracks(wiring, row, track_order("inpg", "inng", k), ends_x) for k, row in enumerate(rows)]
+    ends_x = {"inp": -gate_trunk - trunk_width / 2, "inn": gate_trunk + trunk_width / 2}
+    extents = [gate_tracks(wiring, row, track_order("inp", "inn", k), ends_x) for k, row in enumerate(rows)]
     pair_top = extents[-1][1]
+    taps_beside(d, rows[0], rows[-1])
     for row in rows:
-        buses(wiring, row, ["x1n", "tail", "x1p"], {"x1n": [-x1n_trunk - 0.5], "x1p": [x1n_trunk + 0.5]})
-    for row in (low, high):
-        buses(wiring, row, ["vss", "tail"], {"vss": [-half - 0.41, half + 0.41]})
-    for x in (-3.5, 0, 3.5):
-        wiring.trunk("tail", x, low["y0"], rows[-1]["y1"], 1.2)
+        buses(wiring, row, ["x1n", "tail", "x1p"],
+              {"x1n": [-x1n_trunk - trunk_width / 2], "x1p": [x1n_trunk + trunk_width / 2]})
+    for x in tail_trunks:
+        wiring.trunk("tail", x, low["y0"], rows[-1]["y1"], 1.6)
 
     # LOAD AND FEEDBACK RESISTORS, ONE MIRRORED GROUP
     ends = {"rf1": ("inp", "x1n"), "rl1": ("x1n", "vdd"), "rl2": ("x1p", "vdd"), "rf2": ("inn", "x1p")}
     lengths = {"rf1": rf["l"], "rf2": rf["l"], "rl1": rl["l"], "rl2": rl["l"], "dummy": max(rl["l"], rf["l"])}
-    below = ["inp", "x1n", "x1p", "inn"]
-    above = ["x1n", "vdd", "x1p"]
-    track, pitch = 0.6, 0.95
-    body = pair_top + 1.0 + len(below) * pitch + RES_HEAD + 0.5
+    below = [("inp", 0.6), ("x1n", 1.6), ("x1p", 1.6), ("inn", 0.6)]
+    above = [("x1n", 0.6), ("vdd", 3.0), ("x1p", 0.6)]
+    head = res_head(max(rl["rows"], rf["rows"]))
     longest = max(lengths.values())
+    track_y = {}
+    edge = pair_top + 1.0
+    for net, width in reversed(below):
+        track_y[("below", net)] = (edge + width / 2, width)
+        edge += width + 0.4
+    body = edge + head
+    edge = body + longest + head + 0.4
+    for net, width in above:
+        track_y[("above", net)] = (edge + width / 2, width)
+        edge += width + 0.4
+    res_top = edge
     x = -group / 2
+    heads = {}
     for name, w in slots:
         if name == "dummy":
-            res_dummy(d, x, body, w, longest)
+            d.box(POLY, x, body - head, x + w, body + longest + head)
         else:
             bottom, top = ends[name]
-            res_generic(d, wiring, x, body, w, lengths[name], bottom, top)
-            column = min(w, 1.0)
-            head_low = body - RES_HEAD + 0.1
-            head_high = body + lengths[name] + RES_HEAD - 0.1
-            y_low = body - RES_HEAD - 0.4 - (below.index(bottom) + 0.5) * pitch
-            y_high = body + longest + RES_HEAD + 0.4 + (above.index(top) + 0.5) * pitch
-            wiring.column(bottom, x + w / 2, y_low - track / 2, head_low, column)
-            wiring.column(top, x + w / 2, head_high, y_high + track / 2, column)
+            sizes = rl if name.startswith("rl") else rf
+            low_head, high_head = res_generic(d, wiring, x, body, w, lengths[name], bottom, top,
+                                              rows=sizes["rows"], name="x" + name, arrangement="parallel")
+            column = w - 0.2
+            yb, wb = track_y[("below", bottom)]
+            ya, wa = track_y[("above", top)]
+            wiring.column(bottom, x + w / 2, yb - wb / 2, low_head[2], column)
+            wiring.column(top, x + w / 2, high_head[1], ya + wa / 2, column)
+            heads.setdefault(name, []).append((x, low_head, high_head))
         x += w + RES_GAP
-    spans = {"inp": -port_line, "x1n": -x1n_trunk, "x1p": x1n_trunk, "inn": port_line, "vdd": 0}
-    for k, net in enumerate(below):
-        y = body - RES_HEAD - 0.4 - (k + 0.5) * pitch
-        reach = [c[1] for c in wiring.columns if c[0] == net and abs(c[2] - (y - track / 2)) < 1e-6]
-        reach += [c[3] for c in wiring.columns if c[0] == net and abs(c[2] - (y - track / 2)) < 1e-6]
-        wiring.row(net, min(reach + [spans[net] - 0.5]), max(reach + [spans[net] + 0.5]), y, track)
-    res_top = body + longest + RES_HEAD + 0.4 + len(above) * pitch
-    for k, net in enumerate(above):
-        y = body + longest + RES_HEAD + 0.4 + (k + 0.5) * pitch
-        reach = [c[1] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
-        reach += [c[3] for c in wiring.columns if c[0] == net and abs(c[4] - (y + track / 2)) < 1e-6]
-        wiring.row(net, min(reach + [spans[net] - 0.5]), max(reach + [spans[net] + 0.5]), y, track)
+    spans = {"inp": -gate_trunk, "x1n": -x1n_trunk, "x1p": x1n_trunk, "inn": gate_trunk, "vdd": 0}
+    for (side, net), (yc, width) in track_y.items():
+        reach = [c[1] for c in wiring.columns if c[0] == net and c[2] - 1e-6 <= yc <= c[4] + 1e-6]
+        reach += [c[3] for c in wiring.columns if c[0] == net and c[2] - 1e-6 <= yc <= c[4] + 1e-6]
+        wiring.row(net, min(reach + [spans[net] - 1.0]), max(reach + [spans[net] + 1.0]), yc, width)
 
-    # GATE STOPPERS AND INPUT PORTS
-    # The input ports stay at the foot of the gate trunks. Each is a metal3 bar there, joined
-    # to a line that runs over the stopper's outer head and up to Rf. The bar covers the
-    # lowest gate track, and the inner head's metal1 column runs down to pick that track up.
-    inp_low = extents[0][0]
-    inn_low = inp_low + TRACK + TRACK_GAP
-    foot = inn_low + 1.0
-    stopper_y = foot + 0.3
-    stopper_top = stopper_y + stopper["w"]
-    for sign, port, net in ((-1, "inp", "inpg"), (1, "inn", "inng")):
-        x0 = gate_trunk + 0.285 if sign > 0 else -gate_trunk - 0.285 - stopper["l"]
-        heads = res_across(d, x0, stopper_y, stopper["l"], stopper["w"])
-        inner, outer = heads if sign > 0 else heads[::-1]
-        d.stack(outer[0], stopper_y + 0.04, outer[1], stopper_top - 0.04, "m1", "m3")
-        d.stack(inner[0], stopper_y + 0.04, inner[1], stopper_top - 0.04, "m1", "m3")
-        wiring.column(net, (inner[0] + inner[1]) / 2, inp_low, stopper_y + 0.04, inner[1] - inner[0])
-        wiring.trunk(net, sign * gate_trunk, stopper_y, pair_top, trunk_width)
-        wiring.trunk(port, sign * port_line, inp_low, body - RES_HEAD - 0.4, trunk_width)
-        d.box(M3, sign * (gate_trunk - 0.5), inp_low, sign * (port_line + 0.5), foot)
-    d.label("m3", "inp", -gate_trunk - 0.5, inp_low, -gate_trunk + 0.5, inp_low + 1.0)
-    d.label("m3", "inn", gate_trunk - 0.5, inn_low, gate_trunk + 0.5, inn_low + 1.0)
+    # INPUT PORTS AT THE FOOT OF THE GATE TRUNKS
+    foot = extents[0][0]
+    for sign, net in ((-1, "inp"), (1, "inn")):
+        wiring.trunk(net, sign * gate_trunk, foot, track_y[("below", net)][0] + 0.3, trunk_width)
+        d.label("m3", net, sign * gate_trunk - trunk_width / 2, foot, sign * gate_trunk + trunk_width / 2, foot + 1.0)
 
     # BLEEDS, TWO ROWS IN A B B A ORDER, IN ONE N-WELL
     bleed_w = bleed["w"] / bleed["nf"]
@@ -620,23 +701,117 @@ def stage1():
     nring = ring(d, brows[0]["x0"] - 0.7, brows[0]["y0"] - 0.8, brows[0]["x1"] + 0.7, brows[1]["y1"] + 0.9, "n")
     for row in brows:
         buses(wiring, row, ["x1n", "vdd", "x1p"],
-              {"vdd": [nring[0], nring[2]], "x1n": [-x1n_trunk - 0.5], "x1p": [x1n_trunk + 0.5]})
+              {"vdd": [nring[0], nring[2]], "x1n": [-x1n_trunk - trunk_width / 2], "x1p": [x1n_trunk + trunk_width / 2]})
     for x in (nring[0] + 0.205, nring[2] - 0.205):
         wiring.column("vdd", x, nring[1], nring[3], 0.41, draw=False)
-    wiring.trunk("vdd", 0, res_top - len(above) * pitch, brows[1]["y1"], 1.5)
     top = brows[1]["y1"]
     wiring.trunk("x1n", -x1n_trunk, rows[0]["y0"], top, trunk_width)
     wiring.trunk("x1p", x1n_trunk, rows[0]["y0"], top, trunk_width)
-    d.label("m3", "x1n", -x1n_trunk - 0.5, top - 1.0, -x1n_trunk + 0.5, top)
-    d.label("m3", "x1p", x1n_trunk - 0.5, top - 1.0, x1n_trunk + 0.5, top)
-    d.label("m1", "vdd", nring[0], nring[3] - 0.41, nring[0] + 1.0, nring[3])
+    d.label("m3", "x1n", -x1n_trunk - trunk_width / 2, top - 1.0, -x1n_trunk + trunk_width / 2, top)
+    d.label("m3", "x1p", x1n_trunk - trunk_width / 2, top - 1.0, x1n_trunk + trunk_width / 2, top)
+
+    # SUPPLY STRAPS
+    # Both supplies leave on metal4: vdd along the top, from the vdd trunk, and vss over the
+    # tail rows, from stacks on their vss buses. A metal4 spine takes vdd down to the snubber gates.
+    vdd_trunk = 2.5
+    strap_y = nring[3] + 0.6
+    strap_width = 3.0
+    wiring.trunk("vdd", 0, track_y[("above", "vdd")][0] - 1.5, strap_y + strap_width, vdd_trunk)
+    vdd_cuts = d.stack(-vdd_trunk / 2, strap_y, vdd_trunk / 2, strap_y + strap_width, "m3", "m4")
+    d.box(M4, -half, strap_y, half, strap_y + strap_width)
+    d.box(M4, spine, g0, spine + 1.0, strap_y + strap_width)
+    d.label("m4", "vdd", -half, strap_y, -half + 2.0, strap_y + strap_width)
+    vss_cuts = {"m3": 0, "m4": 0}
+    for yc in bus_y["vss"]:
+        for x in vss_stacks:
+            placed = d.stack(x - 1.0, yc - tail_bus / 2, x + 1.0, yc + tail_bus / 2, "m2", "m4")
+            for level in placed:
+                vss_cuts[level] += placed[level]
+    vss_plate = (-half, low["y0"], spine - 0.4, high["y1"])
+    d.box(M4, *vss_plate)
+    d.label("m4", "vss", -half, low["y0"], -half + 2.0, low["y0"] + 2.0)
 
     # SUBSTRATE RING
-    outer = ring(d, -half, low["y0"] - 1.0, half, nring[3] + 0.18 + 0.6, "p")
+    outer = ring(d, -half, -1.6, half, strap_y + strap_width + 0.6, "p")
     for x in (-half - 0.205, half + 0.205):
         wiring.column("vss", x, outer[1], outer[3], 0.41, draw=False)
-    d.label("m1", "vss", outer[0], outer[1], outer[0] + 1.0, outer[1] + 0.41)
     wiring.finish()
+
+    # RATINGS
+    def on_rows(layer, net, rows_y, height, x0=-half, x1=half):
+        return sum(cuts_in(d, layer, x0, yc - height / 2, x1, yc + height / 2) for yc in rows_y)
+
+    tail_x = (low["x0"], low["x1"])
+    rated(d, "tail", "via1", cuts=on_rows(VIA1, "tail", bus_y["tail"], tail_bus, *tail_x))
+    rated(d, "tail", "m2", width=2 * tail_bus)
+    rated(d, "tail", "via2", cuts=on_rows(VIA2, "tail", bus_y["tail"], tail_bus, *tail_x))
+    rated(d, "tail", "m3", width=1.6 * len(tail_trunks))
+    pair_tail = [row["y0"] + pair_w / 2 for row in rows]
+    rated(d, "tail", "via2", cuts=on_rows(VIA2, "tail", pair_tail, min(BUS, pair_w / 3 - 0.4)))
+    rated(d, "tail", "m2", width=len(rows) * min(BUS, pair_w / 3 - 0.4))
+    rated(d, "vss", "via1", cuts=on_rows(VIA1, "vss", bus_y["vss"], tail_bus, *tail_x))
+    rated(d, "vss", "m2", width=2 * tail_bus)
+    rated(d, "vss", "via2", cuts=vss_cuts["m3"])
+    rated(d, "vss", "via3", cuts=vss_cuts["m4"])
+    rated(d, "vss", "m4", width=vss_plate[3] - vss_plate[1])
+    rated(d, "drain", "m3", width=trunk_width)
+    rated(d, "drain", "m2", width=len(rows) / 2 * min(BUS, pair_w / 3 - 0.4))
+    rated(d, "vdd", "m3", width=vdd_trunk)
+    rated(d, "vdd", "via3", cuts=vdd_cuts["m4"])
+    rated(d, "vdd", "m4", width=strap_width)
+    yv, wv = track_y[("above", "vdd")]
+    rated(d, "vdd", "via2", cuts=cuts_in(d, VIA2, -vdd_trunk / 2, yv - wv / 2, vdd_trunk / 2, yv + wv / 2)
+          + sum(cuts_in(d, VIA2, -vdd_trunk / 2, row["y0"], vdd_trunk / 2, row["y1"]) for row in brows))
+    bleed_bus = min(BUS, bleed_w / 3 - 0.4)
+    rated(d, "bleed", "m2", width=len(brows) * bleed_bus)
+    for name, sizes, branch in (("rl1", rl, "rl"), ("rf1", rf, "rf")):
+        segments = heads[name]
+        rated(d, branch, "m1", width=len(segments) * (sizes["w"] / 2 - 0.2))
+        for index in (1, 2):
+            span_y = [segment[index][1:3] for segment in segments]
+            mcons = sum(cuts_in(d, MCON, x0, y0, x0 + sizes["w"] / 2, y1) for (x0, *_), (y0, y1) in zip(segments, span_y))
+            rated(d, branch, "mcon", cuts=mcons)
+        bottom, top = ends[name]
+        for side, net in (("below", bottom), ("above", top)):
+            yc, wt = track_y[(side, net)]
+            vias = sum(cuts_in(d, VIA1, x0, yc - wt / 2, x0 + sizes["w"] / 2, yc + wt / 2) for x0, *_ in segments)
+            rated(d, branch, "via1", cuts=vias)
+            rated(d, branch, "m2", width=wt)
+
+    # SERIES RESISTANCES
+    # Nominal sheet and cut figures along the path that each pin's current takes.
+    source_vias = on_rows(VIA1, "vss", bus_y["vss"], tail_bus, *tail_x)
+    tail_source = (strap("m2", 3.0, 2 * tail_bus) + VIA_OHM[VIA1] / source_vias + VIA_OHM[VIA2] / vss_cuts["m3"]
+                   + VIA_OHM[VIA3] / vss_cuts["m4"] + strap("m4", half, high["y1"] - low["y0"]))
+    d.series.append({"device": "xmt", "pin": 2, "ohm": round(tail_source, 4),
+                     "what": "tail source strips to the metal4 vss strap"})
+    d.series.append({"device": "xmn1ref", "pin": 2, "ohm": round(strap("m2", 4.0, tail_bus) + VIA_OHM[VIA1] / 8, 4),
+                     "what": "unit diode source to the tail's vss bus"})
+    tail_path = strap("m3", rows[-1]["y1"] - low["y1"], 1.6 * len(tail_trunks)) + strap("m2", 3.0, BUS * len(rows))
+    gate_feed = strap("m3", (rows[-1]["y1"] + rows[0]["y0"]) / 2 - foot, trunk_width)
+    for device in ("xm1", "xm2"):
+        d.series.append({"device": device, "pin": 2, "ohm": round(tail_path, 4),
+                         "what": "pair sources to the tail drains"})
+        d.series.append({"device": device, "pin": 1, "ohm": round(gate_feed, 4),
+                         "what": "input port at the foot of the gate trunk to the middle of the pair"})
+    pair_middle = (rows[0]["y0"] + rows[-1]["y1"]) / 2
+    for name in ("rl1", "rl2", "rf1", "rf2"):
+        sizes = rl if name.startswith("rl") else rf
+        for pin, side, net in ((1, "below", ends[name][0]), (0, "above", ends[name][1])):
+            yc, wt = track_y[(side, net)]
+            paths = []
+            for x0, *_ in heads[name]:
+                vias = cuts_in(d, VIA1, x0, yc - wt / 2, x0 + sizes["w"] / 2, yc + wt / 2)
+                paths.append(strap("m2", abs(x0 + sizes["w"] / 4 - spans[net]), wt) + VIA_OHM[VIA1] / max(1, vias))
+            ohm = 1 / sum(1 / path for path in paths)
+            if net in ("x1n", "x1p"):
+                ohm += strap("m3", abs(yc - pair_middle), trunk_width)
+            elif net in ("inp", "inn"):
+                ohm += strap("m3", yc - foot, trunk_width)
+            else:
+                ohm += strap("m3", strap_y - yc, vdd_trunk) + VIA_OHM[VIA3] / vdd_cuts["m4"] + strap("m4", half, strap_width)
+            d.series.append({"device": "x" + name, "pin": pin, "ohm": round(ohm, 4),
+                             "what": f"{side} the group to the {net} trunk and on to the pair or port"})
     return d
 
 

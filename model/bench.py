@@ -32,7 +32,7 @@ ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
 STAGE1_PORTS = ("inp", "inn", "x1p", "x1n", "pb1")
-STAGE1_NODES = ("inp", "inn", "x1p", "x1n", "pb1", "xs1.inpg", "xs1.tail")
+STAGE1_NODES = ("inp", "inn", "x1p", "x1n", "pb1", "xs1.tail")
 STAGE2_PORTS = ("x1p", "x1n", "outp", "outn", "pbl")
 # The loads' gate nets, as Magic names them in the drawn stage and as the schematic does
 LOAD_GATES = {"extracted": ("xs2.xl1_gate", "xs2.xl2_gate"), "schematic": ("xs2.xl1.gate", "xs2.xl2.gate")}
@@ -43,7 +43,6 @@ CELL_FILES = {"vg_stage1": "cells/vg_stage1.spice", "vg_stage2": "cells/vg_stage
 # Resistors that no differential port tells apart, from the cells' own geometry.
 PASSIVES = (
     ("rl", "vg_stage1", "xrl1"),
-    ("stopper", "vg_stage1", "xrgp"),
     ("rs", "vg_stage2", "xrs"),
     ("rt", "vg_stage2", "xrt1"),
     ("rd_half", "vg_stage2", "xrdp"),
@@ -52,7 +51,7 @@ PASSIVES = (
 )
 # One copy of each device, at the stage's node voltages: drain, gate, source, bulk.
 COPIES = (
-    ("pair1", "vg_stage1", "xm1", ("x1n", "xs1.inpg", "xs1.tail", "0")),
+    ("pair1", "vg_stage1", "xm1", ("x1n", "inp", "xs1.tail", "0")),
     ("bleed1", "vg_stage1", "xmb1", ("x1n", "pb1", "vdd", "vdd")),
     ("pair2", "vg_stage2", "xm3", ("outn", "xs2.g2p", "xs2.sp", "0")),
     ("load", "vg_ail", "xm", ("outp", "load_gate", "vdd", "vdd")),
@@ -315,7 +314,7 @@ def assemble(first, second, parts, temperature):
     fit.positive(gds1=gds_pair1)
     stage1 = Stage1(gm=first["gm"], gds=gds_pair1, gds_bleed=parts["gds_bleed1"], rl=parts["r_rl"],
                     rf=first["rf"], c_in=first["c_in"], c_feedback=first["c_feedback"], c_x1=first["c_x1"],
-                    r_stopper=parts["r_stopper"], gm_bleed=first["gm_bleed"],
+                    gm_bleed=first["gm_bleed"],
                     gamma_pair=parts["gamma_pair1"], gamma_bleed=parts["gamma_bleed1"])
 
     rd = 2 * parts["r_rd_half"]

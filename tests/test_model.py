@@ -392,7 +392,7 @@ def test_every_template_is_filled():
 
 def test_parts_deck_copies_the_cells():
     root = Path(__file__).parent.parent
-    nodes = {"x1n": 1.3, "x1p": 1.3, "xs1.inpg": 1.3, "xs1.tail": 0.42, "pb1": 0.57, "outp": 0.6,
+    nodes = {"x1n": 1.3, "x1p": 1.3, "inp": 1.3, "xs1.tail": 0.42, "pb1": 0.57, "outp": 0.6,
              "outn": 0.6, "xs2.g2p": 0.99, "xs2.sp": 0.13, "load_gate": 0.6, "pbl": 0.56, "xs2.bsp": 1.62}
     deck = bench.parts_deck(root, nodes, 1.8)
     assert "x_pair1 d_pair1 g_pair1 s_pair1 b_pair1 sky130_fd_pr__nfet_01v8 w=408 l=0.25" in deck
@@ -408,7 +408,7 @@ def test_load_gates_in_either_view(tmp_path):
     schematic.write_text(".subckt vg_stage2 x1p x1n outp outn vg2 pbl vrep vdd vss\n"
                          "xl1 outp vdd vss vg_ail\n.ends\n")
     neither = tmp_path / "neither.spice"
-    neither.write_text(".subckt vg_stage1 inp inn x1p x1n nb1 pb1 vdd vss\n.ends\n")
+    neither.write_text(".subckt vg_stage1 inp inn x1p x1n nb1ref pb1 vdd vss\n.ends\n")
     assert bench.load_gates(extracted) == ("xs2.xl1_gate", "xs2.xl2_gate")
     assert bench.load_gates(schematic) == ("xs2.xl1.gate", "xs2.xl2.gate")
     with pytest.raises(ModelError, match="no vg_stage2"):
