@@ -3,9 +3,9 @@
 * PAIR
 * Gate poly is 48 ohm a square, so 17 um fingers fed from one end would put
 * about 45 ohm in series with each input, over 1 dB of noise figure. The
-* fingers are 8.5 um, contacted at both ends, for about 3 ohm.
-xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5 $ 5 mA at gm/ID 12.2, where fT gm/ID is within 2% of its peak; L 0.25 for gm/gds 35
-xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=48 ad=59.16 as=61.625 pd=421.92 ps=439.5
+* fingers are 4.25 um, contacted at both ends, for about 0.7 ohm.
+xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=96 ad=59.16 as=60.3925 pd=435.84 ps=444.92 $ 5 mA at gm/ID 12.2, where fT gm/ID is within 2% of its peak; L 0.25 for gm/gds 35
+xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=96 ad=59.16 as=60.3925 pd=435.84 ps=444.92
 
 * TAIL AND ITS REFERENCE
 * The nb1 unit diode's source sits on the tail's own source strap, so the
@@ -24,13 +24,13 @@ xmsc snub vdd snub vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=8 ad=29 as=36.25 pd=
 
 * LOADS AND BLEEDS
 * Each resistor body is trimmed so that body and contact heads give the design value at tt.
-xrl1 vdd x1n sky130_fd_pr__res_generic_po w=6 l=18.62 $ RL 155 ohm with 2.6 ohm of heads; its 0.45 V drop keeps the tail out of triode at ss and cold
-xrl2 vdd x1p sky130_fd_pr__res_generic_po w=6 l=18.62
+xrl1 vdd x1n sky130_fd_pr__res_generic_po w=9 l=27.9 $ RL 155 ohm with 3.7 ohm of heads; its 0.45 V drop keeps the tail out of triode at ss and cold
+xrl2 vdd x1p sky130_fd_pr__res_generic_po w=9 l=27.9
 xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7 $ 2.1 mA bleed; 10% over the pb1 ratio for its 0.45 V of VSD
 xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7
 
 * FEEDBACK
-xrf1 x1n inp sky130_fd_pr__res_generic_po w=4 l=24.99 $ Rf 314 ohm with 4.2 ohm of heads, for 50 ohm per side with gm1 Reff near 8
-xrf2 x1p inn sky130_fd_pr__res_generic_po w=4 l=24.99
+xrf1 x1n inp sky130_fd_pr__res_generic_po w=6 l=37.62 $ Rf 314 ohm with 6.1 ohm of heads, for 50 ohm per side with gm1 Reff near 8
+xrf2 x1p inn sky130_fd_pr__res_generic_po w=6 l=37.62
 
 .ends vg_stage1

@@ -9,15 +9,15 @@ import gdstk
 # A MOS is w, l and nf as in the netlist. A resistor is w and l as in the netlist,
 # drawn as "parallel" segments of w/parallel or "series" segments of l/series.
 STAGE1 = {
-    "pair": {"w": 408, "l": 0.25, "nf": 48},
+    "pair": {"w": 408, "l": 0.25, "nf": 96},
     "tail": {"w": 1000, "l": 0.5, "nf": 50},
     "bleed": {"w": 420, "l": 0.5, "nf": 28},
     "unit": {"w": 5, "l": 0.5},               # nb1 unit diode, beside the tail
     "filter": {"w": 0.35, "l": 10},           # res_high_po from the unit diode to the tail gates
     "snub_r": {"w": 60, "l": 0.15, "nf": 4},  # tail snubber, triode
     "snub_c": {"w": 200, "l": 2, "nf": 8},    # tail snubber, gate capacitor
-    "rl": {"w": 6, "l": 18.62, "parallel": 2, "rows": 7},
-    "rf": {"w": 4, "l": 24.99, "parallel": 2, "rows": 7},
+    "rl": {"w": 9, "l": 27.9, "parallel": 2, "rows": 3},
+    "rf": {"w": 6, "l": 37.62, "parallel": 2, "rows": 3},
 }
 
 # Branch currents of stage 1, mA, for the ratings below. Operating points of the schematic at
@@ -496,7 +496,7 @@ def buses(wiring, row, nets, spans):
 
 
 # STAGE 1
-PAIR_ROWS = ("b", "a", "a", "b")    # first unit of each pair row, bottom up
+PAIR_ROWS = ("b", "a", "a", "b", "b", "a", "a", "b")    # first unit of each pair row, bottom up
 SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047}
 VIA_OHM = {VIA1: 4.5, VIA2: 3.41, VIA3: 3.41}
 
