@@ -642,8 +642,8 @@ def stage1():
     # LOAD AND FEEDBACK RESISTORS, ONE MIRRORED GROUP
     ends = {"rf1": ("inp", "x1n"), "rl1": ("x1n", "vdd"), "rl2": ("x1p", "vdd"), "rf2": ("inn", "x1p")}
     lengths = {"rf1": rf["l"], "rf2": rf["l"], "rl1": rl["l"], "rl2": rl["l"], "dummy": max(rl["l"], rf["l"])}
-    below = [("inp", 0.6), ("x1n", 1.6), ("x1p", 1.6), ("inn", 0.6)]
-    above = [("x1n", 0.6), ("vdd", 3.0), ("x1p", 0.6)]
+    below = [("inp", 1.0), ("x1n", 1.6), ("x1p", 1.6), ("inn", 1.0)]
+    above = [("x1n", 1.0), ("vdd", 3.0), ("x1p", 1.0)]
     head = res_head(max(rl["rows"], rf["rows"]))
     longest = max(lengths.values())
     track_y = {}
