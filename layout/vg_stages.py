@@ -738,18 +738,18 @@ def stage1():
     wiring.finish()
 
     # RATINGS
-    def on_rows(layer, net, rows_y, height, x0=-half, x1=half):
+    def on_rows(layer, rows_y, height, x0=-half, x1=half):
         return sum(cuts_in(d, layer, x0, yc - height / 2, x1, yc + height / 2) for yc in rows_y)
 
     tail_x = (low["x0"], low["x1"])
-    rated(d, "tail", "via1", cuts=on_rows(VIA1, "tail", bus_y["tail"], tail_bus, *tail_x))
+    rated(d, "tail", "via1", cuts=on_rows(VIA1, bus_y["tail"], tail_bus, *tail_x))
     rated(d, "tail", "m2", width=2 * tail_bus)
-    rated(d, "tail", "via2", cuts=on_rows(VIA2, "tail", bus_y["tail"], tail_bus, *tail_x))
+    rated(d, "tail", "via2", cuts=on_rows(VIA2, bus_y["tail"], tail_bus, *tail_x))
     rated(d, "tail", "m3", width=1.6 * len(tail_trunks))
     pair_tail = [row["y0"] + pair_w / 2 for row in rows]
-    rated(d, "tail", "via2", cuts=on_rows(VIA2, "tail", pair_tail, min(BUS, pair_w / 3 - 0.4)))
+    rated(d, "tail", "via2", cuts=on_rows(VIA2, pair_tail, min(BUS, pair_w / 3 - 0.4)))
     rated(d, "tail", "m2", width=len(rows) * min(BUS, pair_w / 3 - 0.4))
-    rated(d, "vss", "via1", cuts=on_rows(VIA1, "vss", bus_y["vss"], tail_bus, *tail_x))
+    rated(d, "vss", "via1", cuts=on_rows(VIA1, bus_y["vss"], tail_bus, *tail_x))
     rated(d, "vss", "m2", width=2 * tail_bus)
     rated(d, "vss", "via2", cuts=vss_cuts["m3"])
     rated(d, "vss", "via3", cuts=vss_cuts["m4"])
@@ -780,7 +780,7 @@ def stage1():
 
     # SERIES RESISTANCES
     # Nominal sheet and cut figures along the path that each pin's current takes.
-    source_vias = on_rows(VIA1, "vss", bus_y["vss"], tail_bus, *tail_x)
+    source_vias = on_rows(VIA1, bus_y["vss"], tail_bus, *tail_x)
     tail_source = (strap("m2", 3.0, 2 * tail_bus) + VIA_OHM[VIA1] / source_vias + VIA_OHM[VIA2] / vss_cuts["m3"]
                    + VIA_OHM[VIA3] / vss_cuts["m4"] + strap("m4", half, high["y1"] - low["y0"]))
     d.series.append({"device": "xmt", "pin": 2, "ohm": round(tail_source, 4),
