@@ -16,8 +16,8 @@ STAGE1 = {
     "filter": {"w": 0.35, "l": 10},           # res_high_po from the unit diode to the tail gates
     "snub_r": {"w": 60, "l": 0.15, "nf": 4},  # tail snubber, triode
     "snub_c": {"w": 200, "l": 2, "nf": 8},    # tail snubber, gate capacitor
-    "rl": {"w": 9, "l": 27.9, "parallel": 2, "rows": 3},
-    "rf": {"w": 6, "l": 37.62, "parallel": 2, "rows": 3},
+    "rl": {"w": 18, "l": 57.97, "parallel": 2, "rows": 3},
+    "rf": {"w": 12, "l": 79.91, "parallel": 2, "rows": 3},
 }
 
 # Branch currents of stage 1, mA, for the ratings below. Operating points of the schematic at
@@ -536,7 +536,7 @@ def stage1():
     if rl["parallel"] != 2 or rf["parallel"] != 2:
         raise ValueError("the resistor group holds RL and Rf as two parallel segments each")
 
-    trunk_width = 2.0
+    trunk_width = 3.0
     x1n_trunk = row_width(pair["l"], 2 * (pair["nf"] // len(PAIR_ROWS)) + 2) / 2 + 1.4 + trunk_width / 2
     gate_trunk = x1n_trunk + trunk_width + 0.5
     bleed_width = row_width(bleed["l"], bleed["nf"] + 2)
@@ -642,8 +642,8 @@ def stage1():
     # LOAD AND FEEDBACK RESISTORS, ONE MIRRORED GROUP
     ends = {"rf1": ("inp", "x1n"), "rl1": ("x1n", "vdd"), "rl2": ("x1p", "vdd"), "rf2": ("inn", "x1p")}
     lengths = {"rf1": rf["l"], "rf2": rf["l"], "rl1": rl["l"], "rl2": rl["l"], "dummy": max(rl["l"], rf["l"])}
-    below = [("inp", 1.0), ("x1n", 1.6), ("x1p", 1.6), ("inn", 1.0)]
-    above = [("x1n", 1.0), ("vdd", 3.0), ("x1p", 1.0)]
+    below = [("inp", 1.6), ("x1n", 1.6), ("x1p", 1.6), ("inn", 1.6)]
+    above = [("x1n", 2.0), ("vdd", 4.0), ("x1p", 2.0)]
     head = res_head(max(rl["rows"], rf["rows"]))
     longest = max(lengths.values())
     track_y = {}
@@ -713,7 +713,7 @@ def stage1():
     # SUPPLY STRAPS
     # Both supplies leave on metal4: vdd along the top, from the vdd trunk, and vss over the
     # tail rows, from stacks on their vss buses. A metal4 spine takes vdd down to the snubber gates.
-    vdd_trunk = 2.5
+    vdd_trunk = 3.5
     strap_y = nring[3] + 0.6
     strap_width = 3.0
     wiring.trunk("vdd", 0, track_y[("above", "vdd")][0] - 1.5, strap_y + strap_width, vdd_trunk)
