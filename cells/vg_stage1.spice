@@ -26,13 +26,13 @@ xmsc snub vdd snub vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=8 ad=29 as=36.25 pd=
 * Each resistor body is trimmed so that body and contact heads give the design value at tt.
 * The heads counted are the mean of the kit's 2 rcp1/N and Magic's extracted figure, which
 * lumps each contact block at its centre, so the two extractions sit either side of the design.
-xrl1 vdd x1n sky130_fd_pr__res_generic_po w=18 l=57.97 $ RL 160 ohm with 3.8 ohm of heads; its 0.46 V drop keeps the tail out of triode at ss and cold
-xrl2 vdd x1p sky130_fd_pr__res_generic_po w=18 l=57.97
+xrl1 vdd x1n sky130_fd_pr__res_generic_po w=18 l=57.82 $ RL 160 ohm with 4.2 ohm of heads; its 0.46 V drop keeps the tail out of triode at ss and cold
+xrl2 vdd x1p sky130_fd_pr__res_generic_po w=18 l=57.82
 xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7 $ 2.1 mA bleed; 10% over the pb1 ratio for its 0.45 V of VSD
 xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7
 
 * FEEDBACK
-xrf1 x1n inp sky130_fd_pr__res_generic_po w=12 l=79.91 $ Rf 330 ohm with 6.0 ohm of heads, for 50 ohm per side with gm1 Reff near 8
-xrf2 x1p inn sky130_fd_pr__res_generic_po w=12 l=79.91
+xrf1 x1n inp sky130_fd_pr__res_generic_po w=12 l=79.84 $ Rf 330 ohm with 6.3 ohm of heads, for 50 ohm per side with gm1 Reff near 8
+xrf2 x1p inn sky130_fd_pr__res_generic_po w=12 l=79.84
 
 .ends vg_stage1

@@ -16,8 +16,8 @@ STAGE1 = {
     "filter": {"w": 0.35, "l": 10},           # res_high_po from the unit diode to the tail gates
     "snub_r": {"w": 60, "l": 0.15, "nf": 4},  # tail snubber, triode
     "snub_c": {"w": 200, "l": 2, "nf": 8},    # tail snubber, gate capacitor
-    "rl": {"w": 18, "l": 57.97, "parallel": 2, "rows": 3},
-    "rf": {"w": 12, "l": 79.91, "parallel": 2, "rows": 3},
+    "rl": {"w": 18, "l": 57.82, "parallel": 2, "rows": 3},
+    "rf": {"w": 12, "l": 79.84, "parallel": 2, "rows": 3},
 }
 
 # Branch currents of stage 1, mA, for the ratings below. Operating points of the schematic at
