@@ -51,29 +51,29 @@ XMdref nbd nbd vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8
 * because the copy must see the stage's VDS to run an eighth of its current.
 XMgsrc vg2 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=67.5 L=0.5 nf=5 ad=11.745 as=11.745 pd=82.74 ps=82.74 $ 312.5 uA for 1/8 of a stage-2 half, 8% over the pb1 ratio for its 0.8 V of VSD
 XRgshift vg2 gendrain sky130_fd_pr__res_generic_po w=1 l=27.6
-XMgrep gendrain vg2 gensrc vss sky130_fd_pr__nfet_01v8 W=20 L=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the stage-2 NMOS
-XRgen1 gensrc gentap1 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRgen2 gentap1 gentap2 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRgen3 gentap2 gentap3 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRgen4 gentap3 gentap4 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRgen5 gentap4 gentap5 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRgen6 gentap5 gentap6 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRgen7 gentap6 gentap7 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=16 l=16.6
+XMgrep gendrain vg2 gensrc vss sky130_fd_pr__nfet_01v8 W=30 L=0.25 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ three fingers of the stage-2 NMOS
+XRgen1 gensrc gentap1 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRgen2 gentap1 gentap2 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRgen3 gentap2 gentap3 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRgen4 gentap3 gentap4 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRgen5 gentap4 gentap5 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRgen6 gentap5 gentap6 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRgen7 gentap6 gentap7 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=20 l=20.37
 
 * REPLICA HALF
 * Half of a stage-2 half, with the stage's finger width in every device. A
 * 2.5 um load falls in another model bin. The stage's RD returns its midpoint
 * here, so the stage's own current errors are corrected by the loop too.
-XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=16 l=16.6
-XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=16 l=16.6
+XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=120 L=0.25 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=20 l=20.37
+XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=20 l=20.37
 XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.69 l=1.31 $ twice the stage's Rg
 XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed
-XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=8 l=16.6
-XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=8 l=16.6
+XRrb1 vdd rbtap1 sky130_fd_pr__res_generic_po w=5 l=14.96
+XRrb2 rbtap1 repbleed sky130_fd_pr__res_generic_po w=5 l=14.96
 
 * SENSE AND REFERENCE DIVIDERS
 * Both strings are three equal units. The reference string gives VOCM = VDD/3

@@ -25,12 +25,12 @@ STAGE1_BRANCHES = {
 STAGE2 = {
     "cc": {"w": 38.6, "l": 38.6},
     "rg": {"w": 0.35, "l": 59, "series": 2},
-    "pair": {"w": 160, "l": 0.25, "nf": 16},
-    "rs": {"w": 4, "l": 34, "series": 2},
-    "rt": {"w": 16, "l": 16.6, "parallel": 2},
-    "rd": {"w": 2, "l": 12.5},                # each half, outp and outn to vrep
+    "pair": {"w": 240, "l": 0.25, "nf": 24},
+    "rs": {"w": 4, "l": 32.01, "series": 2, "rows": 6},
+    "rt": {"w": 20, "l": 20.37, "parallel": 2, "rows": 8},
+    "rd": {"w": 3, "l": 17.05, "rows": 6},    # each half, outp and outn to vrep
     "bleed": {"w": 600, "l": 0.25, "nf": 20},
-    "rb": {"w": 8, "l": 16.6, "series": 1},
+    "rb": {"w": 5, "l": 14.96, "series": 1, "rows": 5},
     "load": {"w": 16, "l": 0.15, "nf": 4},
     "load_rg": {"w": 1.41, "l": 1.27},
     "load_ca": {"w": 9, "l": 9},
@@ -38,6 +38,9 @@ STAGE2 = {
 
 # Branch currents of stage 2, mA, for the ratings below.
 STAGE2_BRANCHES = {
+    "xs2.xm3": 3.63, "xs2.xm4": 3.63, "xs2.xrt1": 3.63, "xs2.xrt2": 3.63, "xs2.xrs": 0.01,
+    "xs2.xmb1": 2.88, "xs2.xmb2": 2.88, "xs2.xl1": 1.25, "xs2.xl2": 1.25, "xs2.xrdp": 0.01, "xs2.xrdn": 0.01,
+    "xs2.vdd": 7.26, "xs2.vss": 7.26,
 }
 
 # KIT LAYERS
@@ -658,8 +661,10 @@ def stage2():
         raise ValueError("stage 2 draws RG and RS as two series segments and RT as two parallel ones")
     if pair["nf"] % 2 or bleed["nf"] % 2:
         raise ValueError("stage 2 devices need an even nf")
-    halves = {-1: {"x1": "x1p", "g2": "g2p", "s": "sp", "out": "outn", "bs": "bsn", "gate": "gaten"},
-              1: {"x1": "x1n", "g2": "g2n", "s": "sn", "out": "outp", "bs": "bsp", "gate": "gatep"}}
+    halves = {-1: {"x1": "x1p", "g2": "g2p", "s": "sp", "out": "outn", "bs": "bsn", "gate": "gaten",
+                   "pair": "xm3", "rt": "xrt1", "rd": "xrdn", "bleed": "xmb2", "rb": "xrb2", "load": "xl2"},
+              1: {"x1": "x1n", "g2": "g2n", "s": "sn", "out": "outp", "bs": "bsp", "gate": "gatep",
+                  "pair": "xm4", "rt": "xrt2", "rd": "xrdp", "bleed": "xmb1", "rb": "xrb1", "load": "xl1"}}
 
     # COUPLING CAPACITORS, GATE AND OUTPUT RESISTORS
     rg_l = rg["l"] / 2
@@ -673,7 +678,8 @@ def stage2():
 
     # RD hangs from the top of the plates so that the output straps stay short and
     # the long columns beside RG carry vrep, a common-mode node, rather than the outputs.
-    rd_body = max(4.0, plate_top - 1.0 - RES_HEAD - rd_l)
+    rd_head = res_head(rd["rows"])
+    rd_body = max(4.0, plate_top - 1.0 - rd_head - rd_l)
     d.box(RPM, -rg_u[1] - rg["w"] / 2 - 0.46, rg_body - HIGH_HEAD - 0.2, rg_u[1] + rg["w"] / 2 + 0.46, rg_body + rg_l + HIGH_HEAD + 0.2)
     for sign, net in halves.items():
         heads = {}
@@ -690,7 +696,8 @@ def stage2():
         d.box(M3, x0, (low0 + low1) / 2 - 0.4, x1, (low0 + low1) / 2 + 0.4)
         wiring.trunks.append((net["g2"], x0, (low0 + low1) / 2 - 0.4, x1, (low0 + low1) / 2 + 0.4))
         x0, _ = span(sign, rd_u[0], rd_u[1])
-        bottom, top = res_generic(d, wiring, x0, rd_body, rd["w"], rd_l, "vrep", net["out"])
+        bottom, top = res_generic(d, wiring, x0, rd_body, rd["w"], rd_l, "vrep", net["out"], rd["rows"],
+                                  "xrdp" if sign > 0 else "xrdn")
         wiring.column("vrep", x0 + rd["w"] / 2, mid_y - 0.3, bottom[2], 1.0)
         out_column = (x0 + rd["w"] / 2, top[1])
         x0, _ = span(sign, plate_u, plate_u + cc["w"])
@@ -702,9 +709,12 @@ def stage2():
     wiring.row("vrep", -rd_u[1], rd_u[1], mid_y, 0.6)
     d.label("m2", "vrep", -0.5, mid_y - 0.3, 0.5, mid_y + 0.3)
 
-    # PAIR BAND TRACKS
-    base = plate_top + 0.2 + 0.6
-    track_y = {"rsmid": base + 0.4, "vss": base + 1.2, "out": base + 2.0, "pbl": base + 2.6}
+    # GROUND STRAP AND PAIR BAND TRACKS
+    # Every source return meets a metal4 strap across the stage above the plates, where the
+    # substrate ring joins it at both ends and the vss port sits.
+    strap = (plate_top + 0.6, plate_top + 2.6)
+    base = strap[1] + 0.2
+    track_y = {"rsmid": base + 0.4, "out": base + 2.0, "pbl": base + 2.6}
 
     # INPUT PAIR, TWO ROWS IN A B B A ORDER, ONE DIFFUSION PER SOURCE NET
     pair_w = pair["w"] / pair["nf"]
@@ -763,35 +773,61 @@ def stage2():
         d.box(M3, x0, plate_top - 1.0, x1, plate_top + 0.2)
 
     # SOURCE RESISTORS BESIDE THE PAIR
+    # The heads on the sources lie above the pair's buses, so that each joins the source's
+    # metal4 plate through a stack. RT's lower heads reach the ground strap on metal1.
     rs_l = rs["l"] / 2
     rt_w = rt["w"] / 2
-    res_body = base + 4.3
     slots_u = []
     u = trunk_u + 1.0
     for name, w in (("rs", rs["w"]), ("rt", rt_w), ("rt", rt_w), ("dummy", 1.0)):
         slots_u.append((name, u, w))
         u += w + RES_GAP
     out_trunk = u + 0.2
-    reach = slots_u[2][1] + rt_w
     for row in rows:
         row["buses"] = buses(wiring, row, ["outn", "sp", "sn", "outp"],
-                             {"outn": [-out_trunk - 0.5], "outp": [out_trunk + 0.5], "sp": [-reach], "sn": [reach]})
+                             {"outn": [-out_trunk - 0.5], "outp": [out_trunk + 0.5]})
+    head_y = max(y1 for row in rows for _, y1 in row["buses"].values()) + 0.2
+    rt_head, rs_head = res_head(rt["rows"]), res_head(rs["rows"])
+    rt_body = head_y - 0.12 - rt["l"]
+    plate_x = rows[0]["x1"] - 2.5
     for sign, net in halves.items():
+        plate_y = []
+        for row in rows:
+            # source strap over the row's own bus, joined to the plate at the row's end
+            s0, s1 = row["buses"][net["s"]]
+            k0, k1 = s0 - 0.3, s1 + 0.3
+            d.box(M3, row["x0"], k0, row["x1"], k1)
+            wiring.trunks.append((net["s"], row["x0"], k0, row["x1"], k1))
+            x0, x1 = span(sign, plate_x, rows[0]["x1"])
+            joins = d.cuts(VIA3, x0, k0, x1, k1, 0.2, 0.2, 0.09)
+            rated(d, "xs2." + net["pair"], "m3", width=k1 - k0)
+            rated(d, "xs2." + net["pair"], "via3", cuts=2 * joins)
+            plate_y.append(k0)
         for name, u0, w in slots_u:
             x0, _ = span(sign, u0, u0 + w)
             xc = x0 + w / 2
             if name == "dummy":
-                res_dummy(d, x0, res_body, w, rt["l"])
+                res_dummy(d, x0, rt_body - rt_head + RES_HEAD, w, rt["l"] + 2 * (rt_head - RES_HEAD))
                 continue
-            length = rs_l if name == "rs" else rt["l"]
-            bottom_net = "rsmid" if name == "rs" else "vss"
-            bottom, top = res_generic(d, wiring, x0, res_body, w, length, bottom_net, net["s"])
-            wiring.column(bottom_net, xc, track_y[bottom_net] - 0.3, bottom[2], min(w, 1.0))
-            wiring.column(net["s"], xc, top[1], rows[1]["buses"][net["s"]][1], min(w, 1.0))
+            if name == "rs":
+                bottom, top = res_generic(d, wiring, x0, head_y - 0.12 - rs_l, w, rs_l, "rsmid", net["s"],
+                                          rs["rows"], "xrs")
+                wiring.column("rsmid", xc, track_y["rsmid"] - 0.3, bottom[2], min(w, 1.0))
+                d.stack(x0 + 0.04, top[1], x0 + w - 0.04, top[2], "m1", "m4")
+                continue
+            bottom, top = res_generic(d, wiring, x0, rt_body, w, rt["l"], "vss", net["s"], rt["rows"],
+                                      net["rt"], "parallel")
+            d.box(M1, x0 + 0.04, strap[0], x0 + w - 0.04, bottom[2])
+            rated(d, "xs2." + net["rt"], "m1", width=2 * (w - 0.08))
+            low = d.stack(x0 + 0.04, strap[0], x0 + w - 0.04, strap[1], "m1", "m4")
+            high = d.stack(x0 + 0.04, top[1], x0 + w - 0.04, top[2], "m1", "m4")
+            for level, cut in (("m2", "via1"), ("m3", "via2"), ("m4", "via3")):
+                rated(d, "xs2." + net["rt"], cut, cuts=2 * min(low[level], high[level]))
+        x0, x1 = span(sign, plate_x, slots_u[2][1] + rt_w)
+        d.box(M4, x0, min(plate_y), x1, top[2])
+        rated(d, "xs2." + net["rt"], "m4", width=top[2] - min(plate_y))
     d.box(M2, -slots_u[0][1] - rs["w"] / 2 - 0.5, track_y["rsmid"] - 0.3, slots_u[0][1] + rs["w"] / 2 + 0.5, track_y["rsmid"] + 0.3)
     wiring.rows.append(("rsmid", -slots_u[0][1] - rs["w"], track_y["rsmid"] - 0.3, slots_u[0][1] + rs["w"], track_y["rsmid"] + 0.3))
-    for sign, net in halves.items():
-        wiring.trunk(net["s"], sign * (slots_u[0][1] + rs["w"] / 2), rows[0]["y0"], rows[1]["y1"], 1.0)
 
     # LOADS AND BLEEDS, MIRRORED
     bleed_w = bleed["w"] / bleed["nf"]
@@ -829,7 +865,7 @@ def stage2():
         wiring.row(net["out"], x0, x1, (bleed_y + 0.4 + split) / 2, split - bleed_y - 0.4)
         x0, x1 = span(sign, load_u, ring_u1 + 0.41)
         wiring.row("vdd", x0, x1, (split + 0.4 + load_y + load_w - 0.1) / 2, load_y + load_w - 0.1 - split - 0.4)
-        x0, x1 = span(sign, bleed_u, outer_u + 5.0)
+        x0, x1 = span(sign, bleed_u, outer_u + 0.3)
         wiring.row(net["bs"], x0, x1, (load_y + load_w + 1.0 + mb["y1"] - 0.4) / 2, mb["y1"] - 0.4 - load_y - load_w - 1.0)
         gate_y = ml["gate_y"]["top"]
         x0, x1 = span(sign, load_u + load_width / 2, outer_u + 2.0)
@@ -843,13 +879,20 @@ def stage2():
         wiring.column(net["out"], xc, h0, h1, 1.0)
         wiring.column(net["gate"], xc, t0, sum(gate_y) / 2 + 0.15, 1.0)
         x0, _ = span(sign, outer_u + 0.6, outer_u + 0.6 + rb["w"])
-        rb_body = load_y + load_w + 1.6
-        if rb_body + rb["l"] + RES_HEAD > mb["y1"] - 0.4:
+        rb_head = res_head(rb["rows"])
+        rb_body = load_y + load_w + 0.95 + rb_head
+        if rb_body + rb["l"] + rb_head > mb["y1"] - 0.4:
             raise ValueError("RB is too long for the bleed's height beside the well")
-        bottom, top_head = res_generic(d, wiring, x0, rb_body, rb["w"], rb["l"], net["bs"], "vdd")
-        wiring.column(net["bs"], x0 + rb["w"] / 2, bottom[1], bottom[2], 1.0)
-        j0, j1 = span(sign, ring_u1, outer_u + 1.0)
-        d.box(M1, j0, top_head[1], j1, top_head[2])
+        bottom, top_head = res_generic(d, wiring, x0, rb_body, rb["w"], rb["l"], net["bs"], "vdd", rb["rows"],
+                                       net["rb"])
+        low = d.stack(x0 + 0.04, bottom[1], x0 + rb["w"] - 0.04, bottom[2], "m1", "m2")
+        j0, j1 = span(sign, outer_u + 0.2, outer_u + 0.7)
+        d.box(M2, j0, bottom[1], j1, bottom[2])
+        high = d.stack(x0 + 0.04, top_head[1], x0 + rb["w"] - 0.04, top_head[2], "m1", "m3")
+        rated(d, "xs2." + net["bleed"], "via1", cuts=min(low["m2"], high["m2"]))
+        rated(d, "xs2." + net["bleed"], "via2", cuts=high["m3"])
+        net["rb_tab"] = (x0 + 0.04, top_head[1], x0 + rb["w"] - 0.04)
+        net["spine"] = span(sign, load_u, load_u + load_width) + (split + 0.4,)
 
         # load capacitor over the bleed, top plate to the gate
         ca_u = bleed_u + (bleed_width - load_ca["w"]) / 2
@@ -871,20 +914,38 @@ def stage2():
         wiring.row(net["out"], x0, x1, track_y["out"], 0.5)
         wiring.column(net["out"], net["rd_column"][0], net["rd_column"][1], track_y["out"] + 0.25, 1.0)
         d.label("m3", net["out"], x - 0.5, rows[1]["y1"] - 1.0, x + 0.5, rows[1]["y1"])
-        x0, x1 = span(sign, slots_u[1][1] - 0.3, half + 0.41)
-        wiring.row("vss", x0, x1, track_y["vss"], 0.5)
         net["ring"] = nring
     left, right = halves[-1]["ring"], halves[1]["ring"]
     wiring.row("pbl", left[0], right[2], track_y["pbl"], 0.29)
     d.label("m2", "pbl", -0.5, track_y["pbl"] - 0.145, 0.5, track_y["pbl"] + 0.145)
     wiring.row("vdd", left[0], right[2], left[3] - 0.205, 0.41)
-    d.label("m1", "vdd", left[0], left[3] - 0.41, left[0] + 1.0, left[3])
 
-    # SUBSTRATE RING
+    # SUPPLY STRAP
+    # A metal3 strap along the top of both n-wells takes the bleeds through RB and the loads
+    # through a trunk over each load, so that no supply current runs in the tap rings.
+    supply = (left[3] - 2.0, left[3])
+    reach = outer_u + 0.56 + rb["w"]
+    d.box(M3, -reach, supply[0], reach, supply[1])
+    wiring.trunks.append(("vdd", -reach, supply[0], reach, supply[1]))
+    rated(d, "xs2.vdd", "m3", width=supply[1] - supply[0])
+    for sign, net in halves.items():
+        x0, y0, x1 = net["rb_tab"]
+        d.box(M3, x0, y0, x1, supply[1])
+        s0, s1, y0 = net["spine"]
+        d.box(M3, s0, y0, s1, supply[1])
+        wiring.trunks.append(("vdd", s0, y0, s1, supply[1]))
+        rated(d, "xs2." + net["load"], "m3", width=s1 - s0)
+    d.label("m3", "vdd", -reach, supply[0], -reach + 2.0, supply[1])
+
+    # SUBSTRATE RING AND GROUND STRAP
     outer = ring(d, -half, -1.0, half, max(right[3], pair_top) + 0.8, "p")
     for x in (-half - 0.205, half + 0.205):
         wiring.column("vss", x, outer[1], outer[3], 0.41, draw=False)
-    d.label("m1", "vss", outer[0], outer[1], outer[0] + 1.0, outer[1] + 0.41)
+    d.box(M4, outer[0], strap[0], outer[2], strap[1])
+    rated(d, "xs2.vss", "m4", width=strap[1] - strap[0])
+    for x0 in (outer[0], half):
+        d.stack(x0, strap[0], x0 + 0.41, strap[1], "m1", "m4")
+    d.label("m4", "vss", outer[0], strap[0], outer[0] + 2.0, strap[1])
     wiring.finish()
     return d
 
