@@ -62,6 +62,11 @@ ORDER = ["li", "m1", "m2", "m3", "m4"]
 # The kit's figures at 90 C, in mA per um of metal width and mA per cut.
 RATING = {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}
 
+# NOMINAL RESISTANCES
+# Ohm a square of metal and ohm a cut, for the series records.
+SHEET = {"li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047}
+CUT_OHM = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
+
 # BRANCH CURRENTS
 # Largest over the lock corners and crossings, plus 20%, in mA.
 BRANCHES = {**STAGE1_BRANCHES, **STAGE2_BRANCHES}
@@ -153,6 +158,13 @@ class Drawing:
         layer = METALS[level]
         self.box((layer[0], 16), x0, y0, x1, y1)
         self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=5))
+
+    def count(self, layer, x0, y0, x1, y1):
+        """Cuts of a layer already placed with their centre inside a rectangle."""
+        x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+        size = {cut[0]: cut[1] for cut in CUTS.values()}[layer]
+        return sum(1 for cells in self.placed.get(layer, {}).values() for x, y in cells
+                   if x0 <= x + size / 2 <= x1 and y0 <= y + size / 2 <= y1)
 
     def bounds(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
@@ -711,8 +723,9 @@ def stage2():
 
     # GROUND STRAP AND PAIR BAND TRACKS
     # Every source return meets a metal4 strap across the stage above the plates, where the
-    # substrate ring joins it at both ends and the vss port sits.
-    strap = (plate_top + 0.6, plate_top + 2.6)
+    # substrate ring joins it at both ends and the vss port sits. Its stacks keep 1.34 um
+    # of metal3 clear of the plates.
+    strap = (plate_top + 1.5, plate_top + 4.5)
     base = strap[1] + 0.2
     track_y = {"rsmid": base + 0.4, "out": base + 2.0, "pbl": base + 2.6}
 
@@ -892,6 +905,8 @@ def stage2():
         rated(d, "xs2." + net["bleed"], "via1", cuts=min(low["m2"], high["m2"]))
         rated(d, "xs2." + net["bleed"], "via2", cuts=high["m3"])
         net["rb_tab"] = (x0 + 0.04, top_head[1], x0 + rb["w"] - 0.04)
+        net["rb_cuts"] = (low["m2"], high["m2"], high["m3"])
+        net["bleed_bus"] = (bleed_y + 0.4, split)
         net["spine"] = span(sign, load_u, load_u + load_width) + (split + 0.4,)
 
         # load capacitor over the bleed, top plate to the gate
@@ -923,7 +938,7 @@ def stage2():
     # SUPPLY STRAP
     # A metal3 strap along the top of both n-wells takes the bleeds through RB and the loads
     # through a trunk over each load, so that no supply current runs in the tap rings.
-    supply = (left[3] - 2.0, left[3])
+    supply = (left[3] - 3.0, left[3])
     reach = outer_u + 0.56 + rb["w"]
     d.box(M3, -reach, supply[0], reach, supply[1])
     wiring.trunks.append(("vdd", -reach, supply[0], reach, supply[1]))
@@ -935,7 +950,7 @@ def stage2():
         d.box(M3, s0, y0, s1, supply[1])
         wiring.trunks.append(("vdd", s0, y0, s1, supply[1]))
         rated(d, "xs2." + net["load"], "m3", width=s1 - s0)
-    d.label("m3", "vdd", -reach, supply[0], -reach + 2.0, supply[1])
+    d.label("m3", "vdd", -1.0, supply[0], 1.0, supply[1])
 
     # SUBSTRATE RING AND GROUND STRAP
     outer = ring(d, -half, -1.0, half, max(right[3], pair_top) + 0.8, "p")
@@ -945,8 +960,61 @@ def stage2():
     rated(d, "xs2.vss", "m4", width=strap[1] - strap[0])
     for x0 in (outer[0], half):
         d.stack(x0, strap[0], x0 + 0.41, strap[1], "m1", "m4")
-    d.label("m4", "vss", outer[0], strap[0], outer[0] + 2.0, strap[1])
+    d.label("m4", "vss", -1.0, strap[0], 1.0, strap[1])
     wiring.finish()
+
+    # CUTS PLACED BY THE WIRING
+    for sign, net in halves.items():
+        drain = {"outn": "xm3", "outp": "xm4"}
+        pair_cuts = {"drain": 0, "source": 0}
+        for row in rows:
+            d0, d1 = row["buses"][net["out"]]
+            pair_cuts["drain"] += d.count(VIA2, sign * (out_trunk - 0.5), d0, sign * (out_trunk + 0.5), d1)
+            s0, s1 = row["buses"][net["s"]]
+            pair_cuts["source"] += d.count(VIA2, row["x0"], s0, row["x1"], s1)
+            rated(d, "xs2." + drain[net["out"]], "m2", width=d1 - d0)
+        rated(d, "xs2." + net["pair"], "via2", cuts=pair_cuts["drain"])
+        rated(d, "xs2." + net["pair"], "via2", cuts=pair_cuts["source"])
+        rated(d, "xs2." + net["pair"], "m3", width=1.0)
+        b0, b1 = net["bleed_bus"]
+        rated(d, "xs2." + net["bleed"], "via2", cuts=d.count(VIA2, sign * (out_trunk - 0.5), b0, sign * (out_trunk + 0.5), b1))
+        rated(d, "xs2." + net["bleed"], "m2", width=b1 - b0)
+        s0, s1, y0 = net["spine"]
+        rated(d, "xs2." + net["load"], "via2", cuts=d.count(VIA2, s0, y0, s1, load_y + load_w))
+        rated(d, "xs2." + net["load"], "m2", width=load_y + load_w - 0.1 - y0)
+
+        # SERIES RECORDS
+        # Lumped at the nominal sheet and cut resistances. A source strap takes its current
+        # evenly along the row, so it counts a third of its length.
+        row_ohm = 1 / (1 / (SHEET["m3"] * (rows[0]["x1"] - rows[0]["x0"]) / 3 / (BUS + 0.6))
+                       + 1 / (SHEET["m2"] * (rows[0]["x1"] - rows[0]["x0"]) / 3 / BUS))
+        joins = d.count(VIA3, sign * plate_x, rows[0]["y0"], sign * rows[0]["x1"], rows[1]["y1"])
+        plate_ohm = SHEET["m4"] * (slots_u[2][1] + rt_w - plate_x) / (rows[1]["y1"] - rows[0]["y0"])
+        source_ohm = row_ohm / 2 + CUT_OHM["via2"] / pair_cuts["source"] + CUT_OHM["via3"] / joins + plate_ohm
+        d.series.append({"device": net["pair"], "pin": 2, "ohm": round(source_ohm, 4),
+                         "what": "pair sources to the source plate through the row straps"})
+        x0, _ = span(sign, slots_u[1][1], slots_u[1][1] + rt_w)
+        head = d.count(MCON, x0, head_y, x0 + rt_w, head_y + 3.0)
+        stack = sum(CUT_OHM[cut] / d.count(layer, x0, head_y, x0 + rt_w, head_y + 3.0)
+                    for cut, layer in (("via1", VIA1), ("via2", VIA2), ("via3", VIA3)))
+        d.series.append({"device": net["rt"], "pin": 0, "ohm": round((CUT_OHM["mcon"] / head + stack) / 2, 4),
+                         "what": "source plate to RT's upper heads"})
+        foot = d.count(MCON, x0, rt_body - rt_head, x0 + rt_w, rt_body)
+        stack = sum(CUT_OHM[cut] / d.count(layer, x0, strap[0], x0 + rt_w, strap[1])
+                    for cut, layer in (("via1", VIA1), ("via2", VIA2), ("via3", VIA3)))
+        column = SHEET["m1"] * (rt_body - rt_head - strap[0]) / (rt_w - 0.08)
+        reach = SHEET["m4"] * (abs(sign * (slots_u[1][1] + rt_w)) - rt_w / 2) / (strap[1] - strap[0])
+        d.series.append({"device": net["rt"], "pin": 1, "ohm": round((CUT_OHM["mcon"] / foot + stack + column) / 2 + reach, 4),
+                         "what": "RT's lower heads to the vss label at the middle of the ground strap"})
+        low, high, vias = net["rb_cuts"]
+        tab = SHEET["m3"] * (supply[1] - net["rb_tab"][1]) / (rb["w"] - 0.08)
+        strap_ohm = SHEET["m3"] * (outer_u + rb["w"] / 2) / (supply[1] - supply[0])
+        d.series.append({"device": net["rb"], "pin": 0, "ohm": round(CUT_OHM["via1"] / high + CUT_OHM["via2"] / vias + tab + strap_ohm, 4),
+                         "what": "RB's upper head to the vdd label at the middle of the supply strap"})
+        d.series.append({"device": net["rb"], "pin": 1, "ohm": round(CUT_OHM["via1"] / low, 4),
+                         "what": "RB's lower head to the bleed source bus"})
+        d.series.append({"device": net["pair"], "pin": 1, "ohm": round(48.2 * 10 / 0.25 / 12 / pair["nf"], 4),
+                         "what": "gate poly of every finger, fed from both ends"})
     return d
 
 
