@@ -826,6 +826,7 @@ def stage2():
                 bottom, top = res_generic(d, wiring, x0, head_y - 0.12 - rs_l, w, rs_l, "rsmid", net["s"],
                                           rs["rows"], "xrs")
                 wiring.column("rsmid", xc, track_y["rsmid"] - 0.3, bottom[2], min(w, 1.0))
+                rated(d, "xs2.xrs", "m1", width=min(w, 1.0))
                 d.stack(x0 + 0.04, top[1], x0 + w - 0.04, top[2], "m1", "m4")
                 continue
             bottom, top = res_generic(d, wiring, x0, rt_body, w, rt["l"], "vss", net["s"], rt["rows"],
@@ -928,6 +929,7 @@ def stage2():
         x0, x1 = span(sign, net["rd_column"][0] * sign - 0.5, out_trunk + 0.5)
         wiring.row(net["out"], x0, x1, track_y["out"], 0.5)
         wiring.column(net["out"], net["rd_column"][0], net["rd_column"][1], track_y["out"] + 0.25, 1.0)
+        rated(d, "xs2." + net["rd"], "m1", width=1.0)
         d.label("m3", net["out"], x - 0.5, rows[1]["y1"] - 1.0, x + 0.5, rows[1]["y1"])
         net["ring"] = nring
     left, right = halves[-1]["ring"], halves[1]["ring"]
