@@ -64,7 +64,7 @@ RATING = {"m1": 2.8, "m2": 2.8, "m3": 6.8, "m4": 6.8, "mcon": 0.36, "via1": 0.29
 
 # NOMINAL RESISTANCES
 # Ohm a square of metal and ohm a cut, for the series records.
-SHEET = {"li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047}
+SHEET = {"poly": 48.2, "li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047}
 CUT_OHM = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
 
 # BRANCH CURRENTS
@@ -800,7 +800,7 @@ def stage2():
         row["buses"] = buses(wiring, row, ["outn", "sp", "sn", "outp"],
                              {"outn": [-out_trunk - 0.5], "outp": [out_trunk + 0.5]})
     head_y = max(y1 for row in rows for _, y1 in row["buses"].values()) + 0.2
-    rt_head, rs_head = res_head(rt["rows"]), res_head(rs["rows"])
+    rt_head = res_head(rt["rows"])
     rt_body = head_y - 0.12 - rt["l"]
     plate_x = rows[0]["x1"] - 2.5
     for sign, net in halves.items():
@@ -814,7 +814,7 @@ def stage2():
             x0, x1 = span(sign, plate_x, rows[0]["x1"])
             joins = d.cuts(VIA3, x0, k0, x1, k1, 0.2, 0.2, 0.09)
             rated(d, "xs2." + net["pair"], "m3", width=k1 - k0)
-            rated(d, "xs2." + net["pair"], "via3", cuts=2 * joins)
+            rated(d, "xs2." + net["pair"], "via3", cuts=joins)
             plate_y.append(k0)
         for name, u0, w in slots_u:
             x0, _ = span(sign, u0, u0 + w)
@@ -831,6 +831,7 @@ def stage2():
                 continue
             bottom, top = res_generic(d, wiring, x0, rt_body, w, rt["l"], "vss", net["s"], rt["rows"],
                                       net["rt"], "parallel")
+            # two segments share the branch
             d.box(M1, x0 + 0.04, strap[0], x0 + w - 0.04, bottom[2])
             rated(d, "xs2." + net["rt"], "m1", width=2 * (w - 0.08))
             low = d.stack(x0 + 0.04, strap[0], x0 + w - 0.04, strap[1], "m1", "m4")
@@ -967,17 +968,16 @@ def stage2():
 
     # CUTS PLACED BY THE WIRING
     for sign, net in halves.items():
-        drain = {"outn": "xm3", "outp": "xm4"}
         pair_cuts = {"drain": 0, "source": 0}
         for row in rows:
             d0, d1 = row["buses"][net["out"]]
             pair_cuts["drain"] += d.count(VIA2, sign * (out_trunk - 0.5), d0, sign * (out_trunk + 0.5), d1)
             s0, s1 = row["buses"][net["s"]]
             pair_cuts["source"] += d.count(VIA2, row["x0"], s0, row["x1"], s1)
-            rated(d, "xs2." + drain[net["out"]], "m2", width=d1 - d0)
+            rated(d, "xs2." + net["pair"], "m2", width=d1 - d0)
         rated(d, "xs2." + net["pair"], "via2", cuts=pair_cuts["drain"])
         rated(d, "xs2." + net["pair"], "via2", cuts=pair_cuts["source"])
-        rated(d, "xs2." + net["pair"], "m3", width=1.0)
+        rated(d, "xs2." + net["pair"], "m3", width=1.0)    # output trunk
         b0, b1 = net["bleed_bus"]
         rated(d, "xs2." + net["bleed"], "via2", cuts=d.count(VIA2, sign * (out_trunk - 0.5), b0, sign * (out_trunk + 0.5), b1))
         rated(d, "xs2." + net["bleed"], "m2", width=b1 - b0)
@@ -1005,8 +1005,8 @@ def stage2():
         stack = sum(CUT_OHM[cut] / d.count(layer, x0, strap[0], x0 + rt_w, strap[1])
                     for cut, layer in (("via1", VIA1), ("via2", VIA2), ("via3", VIA3)))
         column = SHEET["m1"] * (rt_body - rt_head - strap[0]) / (rt_w - 0.08)
-        reach = SHEET["m4"] * (abs(sign * (slots_u[1][1] + rt_w)) - rt_w / 2) / (strap[1] - strap[0])
-        d.series.append({"device": net["rt"], "pin": 1, "ohm": round((CUT_OHM["mcon"] / foot + stack + column) / 2 + reach, 4),
+        along = SHEET["m4"] * (slots_u[1][1] + rt_w / 2) / (strap[1] - strap[0])
+        d.series.append({"device": net["rt"], "pin": 1, "ohm": round((CUT_OHM["mcon"] / foot + stack + column) / 2 + along, 4),
                          "what": "RT's lower heads to the vss label at the middle of the ground strap"})
         low, high, vias = net["rb_cuts"]
         tab = SHEET["m3"] * (supply[1] - net["rb_tab"][1]) / (rb["w"] - 0.08)
@@ -1015,7 +1015,8 @@ def stage2():
                          "what": "RB's upper head to the vdd label at the middle of the supply strap"})
         d.series.append({"device": net["rb"], "pin": 1, "ohm": round(CUT_OHM["via1"] / low, 4),
                          "what": "RB's lower head to the bleed source bus"})
-        d.series.append({"device": net["pair"], "pin": 1, "ohm": round(48.2 * 10 / 0.25 / 12 / pair["nf"], 4),
+        finger = SHEET["poly"] * pair_w / pair["l"] / 12
+        d.series.append({"device": net["pair"], "pin": 1, "ohm": round(finger / pair["nf"], 4),
                          "what": "gate poly of every finger, fed from both ends"})
     return d
 
