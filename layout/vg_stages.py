@@ -31,7 +31,7 @@ STAGE2 = {
     "rd": {"w": 3, "l": 17.05, "rows": 6},    # each half, outp and outn to vrep
     "bleed": {"w": 600, "l": 0.25, "nf": 20},
     "rb": {"w": 5, "l": 14.96, "series": 1, "rows": 5},
-    "load": {"w": 16, "l": 0.15, "nf": 4},
+    "load": {"w": 16, "l": 0.15, "nf": 16},
     "load_rg": {"w": 1.41, "l": 1.27},
     "load_ca": {"w": 9, "l": 9},
 }
@@ -856,6 +856,12 @@ def stage2():
     ring_u1 = load_u + load_width + 0.7
     load_y = bleed_y + 6.0
     split = load_y + 0.4 + (load_w - 1.2) / 2
+    supply_bus = (split + 0.4, load_y + load_w - 0.1)
+    if load_w < 2:
+        # Narrow load fingers leave no room for two buses over the row, so the supply bus
+        # runs up to 0.14 um short of the gate row's metal2.
+        split = load_y + 0.38
+        supply_bus = (split + 0.14, load_y + load_w + 0.04)
     outer_u = ring_u1 + 0.41 + 0.2
     half = max(plate_u + cc["w"] + 0.2, outer_u + 0.6 + max(load_rg["w"], rb["w"]) + 0.3) + 0.7
     for sign, net in halves.items():
@@ -879,7 +885,7 @@ def stage2():
         x0, x1 = span(sign, out_trunk - 0.5, outer_u + 3.0)
         wiring.row(net["out"], x0, x1, (bleed_y + 0.4 + split) / 2, split - bleed_y - 0.4)
         x0, x1 = span(sign, load_u, ring_u1 + 0.41)
-        wiring.row("vdd", x0, x1, (split + 0.4 + load_y + load_w - 0.1) / 2, load_y + load_w - 0.1 - split - 0.4)
+        wiring.row("vdd", x0, x1, sum(supply_bus) / 2, supply_bus[1] - supply_bus[0])
         x0, x1 = span(sign, bleed_u, outer_u + 0.3)
         wiring.row(net["bs"], x0, x1, (load_y + load_w + 1.0 + mb["y1"] - 0.4) / 2, mb["y1"] - 0.4 - load_y - load_w - 1.0)
         gate_y = ml["gate_y"]["top"]
@@ -895,7 +901,7 @@ def stage2():
         wiring.column(net["gate"], xc, t0, sum(gate_y) / 2 + 0.15, 1.0)
         x0, _ = span(sign, outer_u + 0.6, outer_u + 0.6 + rb["w"])
         rb_head = res_head(rb["rows"])
-        rb_body = load_y + load_w + 0.95 + rb_head
+        rb_body = load_y + max(load_w, 4.0) + 0.95 + rb_head    # clear of the load Rg head below
         if rb_body + rb["l"] + rb_head > mb["y1"] - 0.4:
             raise ValueError("RB is too long for the bleed's height beside the well")
         bottom, top_head = res_generic(d, wiring, x0, rb_body, rb["w"], rb["l"], net["bs"], "vdd", rb["rows"],
@@ -909,7 +915,7 @@ def stage2():
         net["rb_tab"] = (x0 + 0.04, top_head[1], x0 + rb["w"] - 0.04)
         net["rb_cuts"] = (low["m2"], high["m2"], high["m3"])
         net["bleed_bus"] = (bleed_y + 0.4, split)
-        net["spine"] = span(sign, load_u, load_u + load_width) + (split + 0.4,)
+        net["spine"] = span(sign, load_u, load_u + load_width) + (supply_bus[0],)
 
         # load capacitor over the bleed, top plate to the gate
         ca_u = bleed_u + (bleed_width - load_ca["w"]) / 2
@@ -982,8 +988,8 @@ def stage2():
         rated(d, "xs2." + net["bleed"], "via2", cuts=d.count(VIA2, sign * (out_trunk - 0.5), b0, sign * (out_trunk + 0.5), b1))
         rated(d, "xs2." + net["bleed"], "m2", width=b1 - b0)
         s0, s1, y0 = net["spine"]
-        rated(d, "xs2." + net["load"], "via2", cuts=d.count(VIA2, s0, y0, s1, load_y + load_w))
-        rated(d, "xs2." + net["load"], "m2", width=load_y + load_w - 0.1 - y0)
+        rated(d, "xs2." + net["load"], "via2", cuts=d.count(VIA2, s0, y0, s1, supply_bus[1]))
+        rated(d, "xs2." + net["load"], "m2", width=supply_bus[1] - y0)
 
         # SERIES RECORDS
         # Lumped at the nominal sheet and cut resistances. A source strap takes its current
