@@ -512,8 +512,6 @@ def buses(wiring, row, nets, spans):
 
 # STAGE 1
 PAIR_ROWS = ("b", "a", "a", "b", "b", "a", "a", "b")    # first unit of each pair row, bottom up
-SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047}
-VIA_OHM = {VIA1: 4.5, VIA2: 3.41, VIA3: 3.41}
 
 
 def cuts_in(d, layer, x0, y0, x1, y1):
@@ -796,11 +794,11 @@ def stage1():
     # SERIES RESISTANCES
     # Nominal sheet and cut figures along the path that each pin's current takes.
     source_vias = on_rows(VIA1, bus_y["vss"], tail_bus, *tail_x)
-    tail_source = (strap("m2", 3.0, 2 * tail_bus) + VIA_OHM[VIA1] / source_vias + VIA_OHM[VIA2] / vss_cuts["m3"]
-                   + VIA_OHM[VIA3] / vss_cuts["m4"] + strap("m4", half, high["y1"] - low["y0"]))
+    tail_source = (strap("m2", 3.0, 2 * tail_bus) + CUT_OHM["via1"] / source_vias + CUT_OHM["via2"] / vss_cuts["m3"]
+                   + CUT_OHM["via3"] / vss_cuts["m4"] + strap("m4", half, high["y1"] - low["y0"]))
     d.series.append({"device": "xmt", "pin": 2, "ohm": round(tail_source, 4),
                      "what": "tail source strips to the metal4 vss strap"})
-    d.series.append({"device": "xmn1ref", "pin": 2, "ohm": round(strap("m2", 4.0, tail_bus) + VIA_OHM[VIA1] / 8, 4),
+    d.series.append({"device": "xmn1ref", "pin": 2, "ohm": round(strap("m2", 4.0, tail_bus) + CUT_OHM["via1"] / 8, 4),
                      "what": "unit diode source to the tail's vss bus"})
     tail_path = strap("m3", rows[-1]["y1"] - low["y1"], 1.6 * len(tail_trunks)) + strap("m2", 3.0, BUS * len(rows))
     gate_feed = strap("m3", (rows[-1]["y1"] + rows[0]["y0"]) / 2 - foot, trunk_width)
@@ -817,14 +815,14 @@ def stage1():
             paths = []
             for x0, *_ in heads[name]:
                 vias = cuts_in(d, VIA1, x0, yc - wt / 2, x0 + sizes["w"] / 2, yc + wt / 2)
-                paths.append(strap("m2", abs(x0 + sizes["w"] / 4 - spans[net]), wt) + VIA_OHM[VIA1] / max(1, vias))
+                paths.append(strap("m2", abs(x0 + sizes["w"] / 4 - spans[net]), wt) + CUT_OHM["via1"] / max(1, vias))
             ohm = 1 / sum(1 / path for path in paths)
             if net in ("x1n", "x1p"):
                 ohm += strap("m3", abs(yc - pair_middle), trunk_width)
             elif net in ("inp", "inn"):
                 ohm += strap("m3", yc - foot, trunk_width)
             else:
-                ohm += strap("m3", strap_y - yc, vdd_trunk) + VIA_OHM[VIA3] / vdd_cuts["m4"] + strap("m4", half, strap_width)
+                ohm += strap("m3", strap_y - yc, vdd_trunk) + CUT_OHM["via3"] / vdd_cuts["m4"] + strap("m4", half, strap_width)
             d.series.append({"device": "x" + name, "pin": pin, "ohm": round(ohm, 4),
                              "what": f"{side} the group to the {net} trunk and on to the pair or port"})
     return d
