@@ -65,7 +65,7 @@ XRgen8 gentap7 vss sky130_fd_pr__res_generic_po w=20 l=20.37
 XMrin vrep vg2 repsrc vss sky130_fd_pr__nfet_01v8 W=120 L=0.25 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XRrt1 repsrc rttap1 sky130_fd_pr__res_generic_po w=20 l=20.37
 XRrt2 rttap1 vss sky130_fd_pr__res_generic_po w=20 l=20.37
-XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XMrload vrep repgate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XRrg vrep repgate vss sky130_fd_pr__res_high_po w=0.69 l=1.31 $ twice the stage's Rg
 XCra repgate vdd sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XMrbleed vrep pbl repbleed vdd sky130_fd_pr__pfet_01v8 W=300 L=0.25 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ half of a stage-2 bleed

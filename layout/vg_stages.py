@@ -42,7 +42,7 @@ STAGE2 = {
     "rd": {"w": 3, "l": 17.05, "rows": 6},    # each half, outp and outn to vrep
     "bleed": {"w": 600, "l": 0.25, "nf": 20},
     "rb": {"w": 5, "l": 14.96, "series": 1, "rows": 5},
-    "load": {"w": 16, "l": 0.15, "nf": 16},
+    "load": {"w": 16, "l": 0.15, "nf": 8},
     "load_rg": {"w": 1.41, "l": 1.27},
     "load_ca": {"w": 9, "l": 9},
 }
