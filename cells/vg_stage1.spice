@@ -4,7 +4,7 @@
 * Gate poly is 48 ohm a square, so 17 um fingers fed from one end would put
 * about 45 ohm in series with each input, over 1 dB of noise figure. The
 * fingers are 4.25 um, contacted at both ends, for about 0.7 ohm.
-xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=96 ad=59.16 as=60.3925 pd=435.84 ps=444.92 $ 5 mA at gm/ID 12.2, where fT gm/ID is within 2% of its peak; L 0.25 for gm/gds 35
+xm1 x1n inp tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=96 ad=59.16 as=60.3925 pd=435.84 ps=444.92 $ 5 mA at gm/ID 12.2 keeps fT gm/ID within 2% of its peak, and L 0.25 gives gm/gds 35
 xm2 x1p inn tail vss sky130_fd_pr__nfet_01v8 w=408 l=0.25 nf=96 ad=59.16 as=60.3925 pd=435.84 ps=444.92
 
 * TAIL AND ITS REFERENCE
@@ -26,9 +26,9 @@ xmsc snub vdd snub vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=8 ad=29 as=36.25 pd=
 * Each resistor body is trimmed so that body and contact heads give the design value at tt.
 * The heads counted are the mean of the kit's 2 rcp1/N and Magic's extracted figure, which
 * lumps each contact block at its centre, so the two extractions sit either side of the design.
-xrl1 vdd x1n sky130_fd_pr__res_generic_po w=18 l=57.82 $ RL 160 ohm with 4.2 ohm of heads; its 0.46 V drop keeps the tail out of triode at ss and cold
+xrl1 vdd x1n sky130_fd_pr__res_generic_po w=18 l=57.82 $ RL 160 ohm with 4.2 ohm of heads drops 0.46 V, which keeps the tail out of triode at ss and cold
 xrl2 vdd x1p sky130_fd_pr__res_generic_po w=18 l=57.82
-xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7 $ 2.1 mA bleed; 10% over the pb1 ratio for its 0.45 V of VSD
+xmb1 x1n pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7 $ 2.1 mA bleed, 10% over the pb1 ratio because it sees only 0.45 V of VSD
 xmb2 x1p pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.12 ps=458.7
 
 * FEEDBACK

@@ -170,9 +170,10 @@ Review of the revised plan
    * - A patch to a drawn stage's schematic no longer changes what is
        simulated, so it plants no fault
      - serious
-     - The circuit fault is now a slip in ``vg_bias`` (``nb1_unit_width``),
-       and a layout fault in the layout script (``stage1_rf_wrong_output``)
-       is caught by LVS
+     - The circuit fault is now a slip in ``vg_bias`` (first the nb1 unit
+       diode's width, and since the diode moved into stage 1 the width of
+       the source that feeds it, ``nb1_source_width``), and a layout fault
+       in the layout script (``stage1_rf_wrong_output``) is caught by LVS
      - faults check of ``signoff/frontamp.toml`` and
        ``signoff/vg_stage1.toml``
    * - IIP3 from the transistor HD3 missed -5 dBm at three places, by
@@ -323,3 +324,71 @@ by a reviewer who had no part in them. Each finding was then run with
      - minor
      - The comment in ``vg_bias`` says so
      - reading of ``cells/vg_bias.spice``
+
+Review of the plan for margin and modes
+---------------------------------------
+
+With both stages drawn and signed off on a capacitance-only extraction, the
+plan for margin, power-down, a gain step and the whole macro was reviewed by
+hand arithmetic from the plan, the netlists, the layout script and the kit's
+model files. The first finding came from a resistance extraction of the
+drawn stages made for the review. The stages were then redrawn for the
+first two findings and the last, and the other four wait for the work that
+they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 40 27
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Capacitance-only extraction hides the resistance that sets the noise
+       figure: with resistance, NF 7.09 dB at tt and 7.66 dB at ss_hot, the
+       stage-1 tail short by a quarter of its current, and the output CM
+       30 mV off
+     - serious
+     - The tail mirror's reference sits in stage 1 on the tail's own source
+       bus, supply and ground leave on metal4, and every wire and cut array
+       is rated for its branch current by the layout script. Sign-off keeps
+       the capacitance-only extraction, and a make target reruns the main
+       benches with resistance beside it. The agreement that it holds is
+       not reached for NF, S11 and power at every corner, and the noise
+       figure with resistance misses 6.5 dB at ss_hot (``signoff/pending``)
+     - ``make extracted-rc`` (``layout.rst``), ``make noise-breakdown``
+       (``sizing.rst``), the rating checks of ``make layout``
+   * - Resistor heads move the gain, the tail headroom and RT at the lock
+       corners
+     - serious
+     - Every res_generic_po has three contact rows a head and a body
+       trimmed for its heads, and the 3 ohm gate stoppers gave way to a
+       tail snubber. The gain at ss_cold is 17.7 dB, under the 18.5 dB
+       ceiling, with resistance counted
+     - project rows gain_ceiling and stability_wide, the heads table in
+       ``layout.rst``
+   * - Power-down cannot hold the pins at their operating level within
+       10 uA
+     - serious
+     - Open. The pins are to rise toward vdd in power-down, which is not
+       built yet
+     - not yet built
+   * - The readout refuses every low-gain reading
+     - moderate
+     - Open, with the gain step, which is not built yet
+     - not yet built
+   * - ``ready`` cannot mark a wake or a gain change
+     - moderate
+     - Open. A separate ``settled`` output comes with the modes
+     - not yet built
+   * - A 0.03 mm2 macro is smaller than its parts
+     - moderate
+     - Open. The redrawn stages alone now take 29,398 um2, so the area
+       target of the whole macro is to be recomputed when it is drawn
+     - not yet built
+   * - The margin targets do not give the SFDR that they aim at
+     - moderate
+     - The targets are NF 5.5 dB with IIP3 -3.0 dBm at every lock corner
+       (50.3 dB). Neither is met, and both stay in ``signoff/pending``
+       with their best figures
+     - project rows nf_target_tt, nf_target, iip3_target and sfdr_target

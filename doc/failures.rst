@@ -381,3 +381,114 @@ Long RB on the inductor gate
   the gate net. Fix: RB stands 1.6 um above the load row, so its lower head
   lands on the bs bus, and the script stops if RB would then pass the top of
   the bleed.
+
+Resistance counted
+------------------
+
+Each entry below was found by extracting the drawn stages with resistance
+(``parasitics = "rc"`` in a configuration under ``build/``, as ``make
+extracted-rc`` writes it) and rerunning the benches, or by the layout
+script's own checks, on 2026-12-24.
+
+Stage-1 tail current lost to the ground strap
+  With resistance, the supply power at tt fell from 30.7 to 23.3 mW. About
+  2.84 ohm of metal lay between the vss port and the tail's source, while the
+  nb1 unit diode in ``vg_bias`` met the port directly, so the tail ran at
+  about three quarters of its copy. Fix: the unit diode and its 10 kohm
+  filter moved into ``vg_stage1``, with the diode's source on the tail's own
+  source bus, and the tail leaves through a metal4 plate. The bias block now
+  hands over the reference current on the port ``nb1ref``. The stage's own
+  share of the power gap fell to 1.3 to 1.8%.
+
+Gate stoppers whose heads exceed their value
+  Each 3 ohm stopper carried about 6 ohm of poly-contact heads, in series
+  with the input. Removing the stoppers with nothing in their place gave a
+  common-mode mu of -1.04 at 14 GHz at ss_cold on the capacitance-only
+  extraction. Fix: a tail snubber (a triode NMOS of about 10 ohm in series
+  with an NMOS gate capacitor of about 3 pF) damps the pair's follower
+  action at the tail. The least mu is 1.049 to 10 GHz and 1.004 to 100 GHz.
+
+Seven contact rows per head
+  Magic's resistance extraction lumps a head's merged contact block at its
+  centre, so the poly from the body edge to that centre counts as well. With
+  seven rows RL read 12.3 ohm a head, and the stage-1 gain with resistance
+  came out 0.76 dB over the capacitance-only figure. Fix: three rows, which
+  is the least extracted head for a given width, and wider segments.
+
+Heads that the contact count understates
+  After the first redraw RL read 11.4 ohm and Rf 18.2 ohm over their bodies
+  port to port, against the 3.7 and 6.0 ohm that 2 rcp1/N gives. Fix: RL and
+  Rf are drawn twice as wide (18 and 12 um in two segments), which halves
+  the extracted heads, and each body counts the mean of the two head figures,
+  so the two extractions sit either side of the design value.
+
+Substrate taps too far from the tail and pair
+  With the unit diode and filter beside the tail, the ring moved more than
+  15 um from the middle of the pair, the tail and the snubber's capacitor,
+  and Magic reported LU.2 in 63 places. Fix: tap strips in local interconnect
+  beside each block.
+
+Gate network of the stage-1 pair
+  With 8.5 um fingers Magic put each finger's gate node at its centre, which
+  gave 11.3 ohm a device, 8.9% of the output noise and 0.33 dB of noise
+  figure over the capacitance-only figure. Fix: the pair is eight rows of
+  4.25 um fingers. The extracted gate network is 3.8 ohm, and the noise
+  figure gap from stage 1 is under 0.2 dB.
+
+Wiring in series with Rf and RL over 1%
+  A 0.6 um Rf track put 3.15 ohm in series with Rf, and at double width the
+  longer trunks and tracks gave 1.79 ohm on RL and 4.48 ohm on Rf. Fix: the
+  trunks are 3 um (vdd 3.5 um) and the tracks 1.6 to 2 um. The worst is now
+  1.47 ohm on RL and 2.72 ohm on Rf, under 1% of each.
+
+Load overdrive at the signal peak
+  Taken at the peak of the 300 mVppd tone, the active-inductor load kept
+  only 0.176 V of overdrive at ss_cold, against 0.252 V at the operating
+  point, so the load_overdrive row missed its 0.2 V. The 4 um fingers of
+  the load carry a higher threshold than narrower ones (0.894 V against
+  0.879 V for 2 um and 0.849 V for 1 um, at ss, -40 C and the load's VSG).
+  A first fix in 1 um fingers gave 0.249 V, but its row left no room for a
+  supply bus rated for the load's current, and the bus fell within 0.28 um
+  of the wide output bus (met2.3b). Fix: 2 um fingers, which give 0.209 V at
+  ss_cold, with the replica load in ``vg_bias`` drawn the same.
+
+Noise and linearity margin
+--------------------------
+
+The margin targets are NF 5.0 dB at tt and 5.5 dB at every lock corner,
+6.5 dB at every crossing with resistance counted, and a model IIP3 of
+-3.0 dBm at every lock corner (SFDR 50 dB over 1 GHz). Three attempts were
+made, each run with ``signoff sim`` on the extracted stages at the lock
+corners and the ss_hot_rlow crossing.
+
+Attempt 1, stage-2 noise
+  At tt the output noise at 400 MHz split 28% source, 47% stage 1 and 25%
+  stage 2 (``make noise-breakdown``). The stage-2 pair went to 240 um at
+  gm/ID 12 for more transconductance in front of the same degeneration, and
+  RB to 150 ohm. Stage 2's share fell to 24.4% and the noise figure at tt by
+  about 0.1 dB.
+
+Attempt 2, stage-1 gate network
+  The shorter pair fingers of the redraw cut the extracted gate network from
+  11.3 to 3.8 ohm, which took 0.19 dB off the resistance-extracted noise
+  figure, but the added wiring capacitance cost 0.08 dB on the
+  capacitance-only one.
+
+Attempt 3, Rf and RL
+  Rf rose 5% to 330 ohm and RL 3% to 160 ohm, which lowered the noise figure
+  by 0.12 to 0.15 dB at every corner and raised the gain by 0.3 dB. A further
+  5% of Rf would leave S11 at ss_hot near -15.1 dB with resistance, so it
+  stopped there.
+
+Result and analysis
+  The noise figure is 5.47 dB at tt and 6.09 dB at ss_hot on the signed-off
+  extraction, and IIP3 from the model is -3.39 dBm at tt and -4.92 dBm at
+  ss_hot. At tt the source gives 28% of the output noise, the stage-1 pair
+  32%, Rf 8.6% and stage 2 24%. A noise figure of 5.0 dB needs the source at
+  31.6%, that is an eighth less noise from everything else, and the largest
+  single share is the input pair at its power. The power row leaves about
+  0.4 mA at tt, and more current in the pair raises the gain past the
+  18.5 dB ceiling at ss_cold unless RL falls with it. The IIP3 at ss_hot is
+  set by the stage-2 pair's VDS at the signal peak, which the same supply
+  and VOCM bound. Both targets stay in ``signoff/pending`` with these
+  figures.

@@ -118,8 +118,8 @@ gm1, Rf, Cin, Cf, Cx1       stage 1's differential Y-parameters (ports inp, inn,
                             Rf is -1/Re(Y12)
 1/RL + gds1 + gds_bleed     Re(Y22 + Y12) of the same runs
 gm of bleed 1               common-mode current into x1 per volt on pb1, same runs
-RL, RS, RT, RD, RB, Rg,     the kit's resistors at the corner, placed with the cells' own
-gate stopper                geometry in a deck of their own and read at 1 MHz
+RL, RS, RT, RD, RB, Rg      the kit's resistors at the corner, placed with the cells' own
+                            geometry in a deck of their own and read at 1 MHz
 gds_bleed                   a copy of the bleed at the stage's node voltages. gds1 is what
                             remains of the x1 conductance
 Cc, RG, Cg2, Cp             stage 2 driven in antiphase at x1, v(g2)/v(x1) and its input
@@ -234,7 +234,10 @@ HD3 at 300 mVppd. We have not traced the gap. The memoryless cubics and
 stage 2's fit at 10 MHz are the first suspects. The gap is widest at
 ss_hot.
 
-Noise at tt is shared as follows: source 26.8%, pair 1 30.8%, Rf 8.4%,
+The stage-1 gate stoppers were removed when the stages were redrawn with
+their resistance counted, so the model's stopper term is zero since then,
+and the shares below predate the redraw. Noise at tt was shared as
+follows: source 26.8%, pair 1 30.8%, Rf 8.4%,
 pair 2 8.1%, RS and RT 5.4%, bleed 2 4.7%, Rg 3.4%, bleed 1 3.2%, load
 2.9%, gate stopper 2.5%, RD 2.3% and RL 1.4%. The copies give both NMOS
 pairs a channel noise factor of 2.2 to 2.3 at every corner.

@@ -32,32 +32,37 @@ Signal-path devices
 -------------------
 
 The operating points below are from ``signoff sim`` at tt on the schematic
-of the re-balanced stages, on 2026-12-24.
+of the re-balanced stages, on 2026-12-24, with the widths of the redrawn
+stages.
 
 =====================  ======  ========  ==============  ========================================
 Device                 L (um)  W (um)    gm/ID at tt     Reason
 =====================  ======  ========  ==============  ========================================
-Stage-1 pair           0.25    408       12.2 (5.0 mA)   fT gm/ID within 2% of its peak (10.6)     
-Stage-2 pair           0.25    160       10.3 (2.6 mA)   at the peak; L 0.25 so that its ro does not load the output
-Active-inductor PMOS   0.15    16        3.4 (0.8 mA)    VSG is set by VOCM = VDD/3, see below
+Stage-1 pair           0.25    408       12.2 (5.0 mA)   fT gm/ID within 2% of its peak (10.6)
+Stage-2 pair           0.25    240       12 (2.6 mA)     past the peak, for more gm in front of the same degeneration
+Active-inductor PMOS   0.15    16        VSG set         2 um fingers, for the threshold at ss and -40 C
 =====================  ======  ========  ==============  ========================================
 
 The first-stage gain follows gm1 R_eff, where R_eff is RL in parallel with
 the output resistances of the pair and the bleed. At tt gm1 is 67 mS, the
 pair's gds 0.95 mS and the bleed's 0.25 mS, so with RL = 155 ohm R_eff is
 about 130 ohm and gm1 R_eff is about 8. Rf then follows from the match,
-Rf + R_eff = 50 (1 + gm1 R_eff), which gives 314 ohm. The pair sits at
-gm/ID 12.2, where fT gm/ID is 98.5% of its peak (``build/gmid/nfet_l0.25.csv``).
-A 510 um pair at gm/ID 13.5 took the noise figure at tt 0.4 dB lower, but
-at 93% of the peak.
+Rf + R_eff = 50 (1 + gm1 R_eff), which gives 314 ohm. The redrawn stage
+raised RL to 160 ohm and Rf to 330 ohm, which took 0.12 to 0.15 dB off the
+noise figure and kept S11 under -15 dB at every lock corner. The pair sits
+at gm/ID 12.2, where fT gm/ID is 98.5% of its peak
+(``build/gmid/nfet_l0.25.csv``). A 510 um pair at gm/ID 13.5 took the noise
+figure at tt 0.4 dB lower, but at 93% of the peak.
 
 The active-inductor PMOS runs below its fT gm/ID peak on purpose. Its VSG is
 2/3 of the supply, because the output sits at VDD/3, so its gm/ID follows the
-threshold. L = 0.15 um has the lowest PMOS threshold in the kit (0.66 V at
-tt, 0.90 V at ss and -40 C), which keeps 0.25 V of overdrive at ss and cold.
-A longer device would sit at its threshold there. The width sets 0.8 mA at
-tt, so that at ff and 85 C the load still takes less than the 2.6 mA branch
-current and the bleed keeps conducting.
+threshold. L = 0.15 um has the lowest PMOS threshold in the kit, and among
+its finger widths the narrower ones sit lower (at ss, -40 C and the load's
+VSG, 0.894 V for 4 um fingers, 0.879 V for 2 um and 0.849 V for 1 um). The
+load is drawn in 2 um fingers, which keeps 0.21 V of overdrive at the peak
+of the 300 mVppd tone at ss and -40 C, and the replica load follows. The
+width sets the load's share of the 2.6 mA branch, so that at ff and 85 C
+the bleed keeps conducting.
 
 Tails, mirrors, bleeds and switches use L = 0.5 um or longer for headroom
 and matching, except the stage-2 bleed at L = 0.25 um, whose lower threshold
@@ -156,3 +161,53 @@ peak and the gate stoppers were added. The lower first-stage
 gain lets more of stage 2 through. Inside stage 2 the pair, RT and the bleed
 source resistors RB take about equal parts. The final figures are in the
 README (lock corners) and ``crossings.rst``.
+
+Tail reference and snubber
+--------------------------
+
+The stage-1 tail copies the nb1 unit diode at 200 to 1. The diode and its
+10 kohm filter are drawn in stage 1, with the diode's source on the tail's
+own source bus, so that the drop in the ground strap is common to both. The
+bias block hands over the unit current on ``nb1ref``.
+
+The pair follows its inputs into the tail's capacitance in common mode, and
+without damping that shows a negative input resistance near 14 GHz. A gate
+stopper small enough for the noise figure would be mostly contact heads, so
+the tail node is damped instead by a triode NMOS of about 10 ohm (60/0.15,
+gate on vdd) in series with an NMOS gate capacitor of about 3 pF (200/2).
+Trials on the netlist gave a least mu of 1.010 with an ideal 10 ohm and
+5 pF, 1.000 with a 30 um triode and 1.010 with the drawn sizes.
+
+Noise with heads and straps
+---------------------------
+
+``make noise-breakdown`` writes the heads and the drawn series resistances
+that ``make layout`` records into copies of the schematic stages and prints
+each device's share of the output noise at 400 MHz. On the redrawn stages
+(run of 2026-12-24), grouped:
+
+==================  ======  ======
+Group               tt      ss_hot
+==================  ======  ======
+source              28.0%   27.8%
+stage-1 pair        32.1%   35.6%
+Rf                  8.6%    7.5%
+stage-1 bleeds      3.8%    4.3%
+RL                  1.6%    1.6%
+stage-1 straps      1.5%    1.4%
+stage-2 pair        7.8%    7.0%
+RT                  4.4%    4.1%
+RB                  2.6%    2.4%
+loads and their Rg  4.7%    3.8%
+RD                  2.3%    2.0%
+RS                  1.1%    1.0%
+stage-2 bleeds      0.6%    0.6%
+heads and straps    0.9%    0.7%
+==================  ======  ======
+
+The noise figure of these copies is 5.64 dB at tt and 6.24 dB at ss_hot.
+The heads add under 0.3% because each is a small share of its resistor,
+while the stage-1 straps are mostly the pair's source wiring (0.81 ohm) and
+gate trunk (0.46 ohm). The same run gives the current that the straps cost:
+stage 1 draws 9.89 mA with them against 10.02 mA without (0.13 mA), and
+stage 2 5.00 mA against 5.04 mA, at tt.
