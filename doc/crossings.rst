@@ -44,5 +44,25 @@ specification's 6.5 dB, which every lock corner meets, and
 ss_cold_vhigh was added after a review found that the reference had
 followed VDD, which gave 18.72 dB of gain there before the fix.
 
+After the stages were redrawn with their resistance counted, the crossings
+were run again as part of ``make extracted-rc`` on 2026-12-24 (ac and noise
+on the signed-off capacitance-only extraction, and with resistance). The
+test-mode and distortion benches were not rerun at the crossings.
+
+==============  =========  ========  ========  ===========  ===========
+Crossing        Gain (dB)  Flat dB   S11 (dB)  NF dB (C)    NF dB (R)
+==============  =========  ========  ========  ===========  ===========
+ss_cold_rlow    16.41      1.33      -32.1     4.87         5.40
+ss_hot_rlow     15.25      1.37      -23.3     6.54         7.09
+ff_hot_low      16.27      1.37      -18.1     6.11         6.54
+ff_cold_rhigh   17.07      0.95      -28.0     4.37         4.76
+ss_cold_vhigh   17.65      1.34      -25.3     4.29         4.73
+==============  =========  ========  ========  ===========  ===========
+
+With the lock corners the gain now spans 15.25 to 17.76 dB, a spread of
+2.5 dB. The noise figure at ss_hot_rlow still misses 6.5 dB, by 0.04 dB on
+the signed-off extraction and by 0.59 dB with resistance, and ff_hot_low
+misses it with resistance.
+
 ``make split`` gives each stage's own HD3 at tt, ss_hot, ss_cold and
 ff_hot_low, and ``sizing.rst`` holds its results.

@@ -354,8 +354,9 @@ they concern.
        is rated for its branch current by the layout script. Sign-off keeps
        the capacitance-only extraction, and a make target reruns the main
        benches with resistance beside it. The agreement that it holds is
-       not reached for NF, S11 and power at every corner, and the noise
-       figure with resistance misses 6.5 dB at ss_hot (``signoff/pending``)
+       not reached for NF at every lock corner, for power at tt and for S11
+       at three lock corners, and the noise figure with resistance misses
+       6.5 dB at ss_hot (``signoff/pending``)
      - ``make extracted-rc`` (``layout.rst``), ``make noise-breakdown``
        (``sizing.rst``), the rating checks of ``make layout``
    * - Resistor heads move the gain, the tail headroom and RT at the lock

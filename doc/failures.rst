@@ -481,9 +481,9 @@ Attempt 3, Rf and RL
   stopped there.
 
 Result and analysis
-  The noise figure is 5.47 dB at tt and 6.09 dB at ss_hot on the signed-off
-  extraction, and IIP3 from the model is -3.39 dBm at tt and -4.92 dBm at
-  ss_hot. At tt the source gives 28% of the output noise, the stage-1 pair
+  The noise figure is 5.48 dB at tt and 6.09 dB at ss_hot on the signed-off
+  extraction (5.96 and 6.57 dB with resistance), and IIP3 from the model is
+  -3.33 dBm at tt and -4.81 dBm at ss_hot. At tt the source gives 28% of the output noise, the stage-1 pair
   32%, Rf 8.6% and stage 2 24%. A noise figure of 5.0 dB needs the source at
   31.6%, that is an eighth less noise from everything else, and the largest
   single share is the input pair at its power. The power row leaves about

@@ -17,52 +17,19 @@ A wideband, linear receive front amplifier for a copper and optical network-link
  clk, rst_n, test_req, read_out ─► vg_testctl ─► test_en, det_sel, ready   (core domain)
 ```
 
-The first stage is an NMOS pair with resistive shunt feedback, whose feedback resistor sets the input resistance. The second stage is AC-coupled, source degenerated, and loaded by PMOS active inductors: a diode-connected PMOS whose gate is reached through a series resistor, with a MIM capacitor from gate to supply. A half-size replica of one second-stage half, closed by an OTA onto the bleed gates, holds the output common mode at VDD/3, and the midpoint of the second stage's output resistor returns to the replica node so that the loop corrects the stage too. The stage currents follow a reference that rises with temperature and falls with the poly corner, and the first stage's tail has a branch of its own that rises faster, which holds the noise figure at 85 C. Every block is hand-written SPICE in `cells/`, one block a file, and both gain stages are drawn by `layout/vg_stages.py` (see [doc/layout.rst](doc/layout.rst)). The test-mode controller is SystemVerilog in `rtl/` ([doc/logic.rst](doc/logic.rst)), and a behavioural model in `model/` ([doc/model.rst](doc/model.rst)) judges the stretch rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The first stage is an NMOS pair with resistive shunt feedback, whose feedback resistor sets the input resistance. The second stage is AC-coupled, source degenerated, and loaded by PMOS active inductors: a diode-connected PMOS whose gate is reached through a series resistor, with a MIM capacitor from gate to supply. A half-size replica of one second-stage half, closed by an OTA onto the bleed gates, holds the output common mode at VDD/3, and the midpoint of the second stage's output resistor returns to the replica node so that the loop corrects the stage too. The first stage's tail copies a unit diode drawn beside it on the same source strap, and a small RC snubber on the tail node damps the pair's common-mode follower action. The stage currents follow a reference that rises with temperature and falls with the poly corner, and the first stage's tail has a branch of its own that rises faster, which holds the noise figure at 85 C. Every block is hand-written SPICE in `cells/`, one block a file, and both gain stages are drawn by `layout/vg_stages.py` (see [doc/layout.rst](doc/layout.rst)). The test-mode controller is SystemVerilog in `rtl/` ([doc/logic.rst](doc/logic.rst)), and a behavioural model in `model/` ([doc/model.rst](doc/model.rst)) judges the stretch rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
 Worst figure over the four corners of the specification (tt; ss at 1.71 V and 85 C; ss at 1.71 V and -40 C; ff at 1.89 V and -40 C, with the resistor and capacitor corners) and, where the row says so, over ten fixed-seed mismatch samples at tt. The transistor figures come from the extracted layout of both gain stages (capacitance only), simulated with `vg_bias` and `vg_testmode` from their schematics, which signoff reports as "on the schematic" because those two blocks are not drawn. The `model.*` figures come from the behavioural model, fitted at each corner to the same extracted stages. `logic.*` and `flow.*` come from the controller's RTL in Icarus and from the stock OpenROAD flow, which times its own slow and fast corners with a 5% derate. Rows below `flow_violations` are the project's own.
 
-Run: `make signoff` (`signoff run signoff/frontamp.toml`) on 2026-12-24, verdict SIGNOFF PASS, in 25.3 minutes of wall time on eight cores (142 CPU minutes), with the three planted faults caught. `signoff run signoff/vg_stage1.toml` and `signoff/vg_stage2.toml` end SIGNOFF PASS. The datasheet's electrical table (`doc/electrical.rst`) and curves are drawn from this run by `make plots`.
+Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/frontamp.toml`) on a fresh clone of commit RUN_COMMIT on 2026-12-24, verdict SIGNOFF PASS, with the three planted faults of this configuration caught. `signoff run signoff/vg_stage1.toml` (with its layout fault caught) and `signoff/vg_stage2.toml` end SIGNOFF PASS in the same run. The datasheet's electrical table (`doc/electrical.rst`) and curves are drawn from this run by `make plots`. At tt the gain is 16.2 dB, S11 -25.4 dB, the noise figure 5.48 dB and the model's IIP3 -3.33 dBm.
 
-| Row | Figure | Limit | Worst | At | Typical (tt) |
-| --- | --- | --- | --- | --- | --- |
-| gain | ac.gain_100m_db | at least 12 dB | 15.8 dB | ff_cold | 16.2 dB |
-| flatness | ac.flat_dev_db | at most 3 dB | 1.35 dB | ss_cold | 0.8 dB |
-| peaking | ac.peaking_db | at most 1.5 dB | 0.0192 dB | ss_cold | 0.00896 dB |
-| s11 | ac.s11_max_db | at most -10 dB | -18.3 dB | ss_hot | -29.9 dB |
-| noise_figure | noise.nf_400m_db | at most 6.5 dB | 6.26 dB | ss_hot | 5.63 dB |
-| hd3 | hd3.hd3_dbc | at most -40 dBc | -53.4 dBc | ss_hot | -55.1 dBc |
-| testmode | testmode.gain_err_db | at most 1 dB | 0.183 dB | ff_cold | 0.0691 dB |
-| power | power.power_mw | at most 32 mW | 30.7 mW | tt | 30.7 mW |
-| iip3 | model.iip3_dbm | at least -5 dBm (stretch) | -5.87 dBm | ss_hot | -3.82 dBm |
-| sfdr | model.sfdr_db | at least 50 dB (stretch) | 47.9 dB | ss_hot | 49.6 dB |
-| function_tt | function.gain_db | at least 12 dB | 16.2 dB | tt | 16.2 dB |
-| function | function.gain_db | at least 12 dB | 15.8 dB | ff_cold | 16.2 dB |
-| gain_mismatch | ac.gain_100m_db | at least 12 dB | 16.1 dB | tt sample 5 |  |
-| s11_mismatch | ac.s11_max_db | at most -10 dB | -28 dB | tt sample 6 |  |
-| testmode_mismatch | testmode.gain_err_db | at most 1 dB | 0.205 dB | tt sample 3 |  |
-| stability | stability.mu_min | at least 1 | 1.07  | ss_cold | 1.1  |
-| cm_loop | stability.cm_pm_deg | at least 45 deg | 85.5 deg | ss_cold | 86.3 deg |
-| startup | startup.settle_us | at most 10 us | 2.87 us | ss_cold | 2.68 us |
-| model_agreement | model.gain_err_db | at most 0.5 dB | 0.00163 dB | ss_cold | 0.00111 dB |
-| logic_bench | logic.failures | at most 0 | 0  | tt | 0  |
-| logic_reset | logic.unknown_outputs | at most 0 | 0  | tt | 0  |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 12.6 ns | tt | 12.6 ns |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.308 ns | tt | 0.308 ns |
-| flow_violations | flow.violations | at most 0 | 0  | tt | 0  |
-| testmode_open | testmode_open.gain_err_db | at most 1 dB | 0.54 dB | ss_hot | 0.148 dB |
-| testmode_floating | testmode_floating.gain_err_db | at most 1 dB | 0.281 dB | ff_cold | 0.245 dB |
-| testmode_sequence | testmode_sequence.gain_err_db | at most 1 dB | 0.137 dB | ss_hot | 0.027 dB |
-| load_overdrive | dc.load_overdrive_v | at least 0.2 V | 0.252 V | ss_cold | 0.545 V |
-| output_cm | dc.ocm_err_mv | at most 25 mV | 4.31 mV | ss_cold | 1.14 mV |
-| output_cm_mismatch | dc.ocm_err_mv | at most 25 mV | 6.75 mV | tt sample 6 |  |
-| iip3_transistor | hd3.iip3_est_dbm | at least -5 dBm | -4.11 dBm | ss_cold | -2.9 dBm |
-| model_gain | model.gain_db | at least 12 dB | 15.8 dB | ff_cold | 16.2 dB |
-| gain_ceiling | ac.gain_100m_db | at most 18.5 dB | 18.1 dB | ss_cold | 16.2 dB |
-| compression | compression.p1db_dbm | at least -15 dBm (stretch) | -15.8 dBm | ss_hot | -14 dBm |
+RESULTS_TABLE
 
-The stretch rows `iip3`, `sfdr` and `compression` gate nothing and are missed at ss_hot (and `sfdr` at every corner): the model's IIP3 there is -5.87 dBm, 1.8 dB below the estimate from the transistor HD3 (`doc/model.rst`), and an SFDR of 50 dB over 1 GHz needs both a higher IIP3 and a noise figure near 4 dB. The noise figure is referred to a 290 K source. At the crossing of ss, 1.71 V and 85 C with low resistors it is 6.70 dB, over the 6.5 dB row, which `signoff/pending` lists with its three attempts in `doc/failures.rst`. The other crossings are in `doc/crossings.rst`, and the stages' own rows in `doc/layout.rst`.
+The stretch rows `sfdr` and `compression` gate nothing and are missed at ss_hot, where the model's SFDR over 1 GHz is 48.7 dB and the input P1dB -15.5 dBm. The noise figure is referred to a 290 K source.
+
+The stages are signed off on a capacitance-only extraction. Extracted with resistance too (`make extracted-rc`, `doc/layout.rst`), the noise figure reads 0.45 to 0.49 dB higher at every lock corner (6.57 dB at ss_hot, over the specification's 6.5 dB), the power at tt 4.5% lower and S11 up to 3.9 dB apart, while gain and output CM agree within 0.3 dB and 5 mV. `signoff/pending` lists those misses, the noise figure of 7.09 dB with resistance at the crossing of ss, 1.71 V and 85 C with low resistors, and the margin targets not yet met (NF 5.0 dB at tt and 5.5 dB at every corner, model IIP3 -3.0 dBm, SFDR 50 dB), each with the attempts recorded in `doc/failures.rst`. The S11 and power targets are met and held by their rows `s11_target` and `power_target`. The crossings are in `doc/crossings.rst`, and the stages' own rows and the resistance-extracted figures in `doc/layout.rst`.
 
 ## Commands
 
