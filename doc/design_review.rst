@@ -354,7 +354,7 @@ they concern.
        is rated for its branch current by the layout script. Sign-off keeps
        the capacitance-only extraction, and a make target reruns the main
        benches with resistance beside it. The agreement that it holds is
-       not reached for NF at every lock corner, for power at tt and for S11
+       not reached for NF and power at every lock corner and for S11
        at three lock corners, and the noise figure with resistance misses
        6.5 dB at ss_hot (``signoff/pending``)
      - ``make extracted-rc`` (``layout.rst``), ``make noise-breakdown``

@@ -224,18 +224,19 @@ ss_hot_rlow 8.17 / 6.70     13.82 / 15.25   -17.1 / -26.0   25.7 / 33.7   34.4 /
 After the redraw (layout of commit 2f8a2bc). The resistance-extracted
 figures are the steps of ``make extracted-rc`` run one by one on
 2026-12-24, and the capacitance-only figures at the lock corners are those
-of the whole sign-off run of the same layout (power is run at tt alone
-there). HD3 with resistance ran at the lock corners only, because one
-transient with resistance takes over 30 minutes.
+of the whole sign-off run of the same layout, except power away from tt,
+which that run does not simulate and which was run on its own. HD3 with
+resistance ran at the lock corners only, because one transient with
+resistance takes over 30 minutes.
 
 ==========  ==============  ==============  ==============  ============  ==============
 Corner      NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
             R / C           R / C           R / C           R / C         R / C
 ==========  ==============  ==============  ==============  ============  ==============
 tt          5.96 / 5.48     16.11 / 16.19   -22.1 / -25.4   29.4 / 30.8   4.1 / 2.3
-ss_hot      6.57 / 6.09     16.27 / 16.47   -15.4 / -16.7   27.1 / C_SSH  5.8 / 3.8
-ss_cold     4.85 / 4.40     17.54 / 17.76   -20.0 / -22.5   22.1 / C_SSC  8.2 / 6.4
-ff_cold     5.27 / 4.78     15.97 / 16.01   -28.7 / -24.9   29.8 / C_FFC  2.9 / 1.6
+ss_hot      6.57 / 6.09     16.27 / 16.47   -15.4 / -16.7   27.1 / 28.3   5.8 / 3.8
+ss_cold     4.85 / 4.40     17.54 / 17.76   -20.0 / -22.5   22.1 / 23.1   8.2 / 6.4
+ff_cold     5.27 / 4.78     15.97 / 16.01   -28.7 / -24.9   29.8 / 31.5   2.9 / 1.6
 ==========  ==============  ==============  ==============  ============  ==============
 
 At the crossings, with resistance: the noise figure is 5.40 dB at
@@ -245,8 +246,8 @@ S11 -16.6 dB at worst (ff_hot_low).
 
 Gain and output CM now agree within their tolerances at every lock corner,
 and the output CM error is under 10 mV everywhere. The noise figure still
-reads 0.45 to 0.49 dB higher with resistance, the power at tt 4.5% lower and S11
-up to 3.9 dB apart, so the agreement of the make target is not reached, and
+reads 0.45 to 0.49 dB higher with resistance, the power 4.2 to 5.2% lower
+and S11 up to 3.9 dB apart, so the agreement of the make target is not reached, and
 ``signoff/pending`` lists it. Two parts of the extraction account for most
 of it. Magic lumps each gate finger's node at its centre, so the stage-1
 gate network reads 3.8 ohm from the port to all 96 gates against about

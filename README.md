@@ -29,7 +29,7 @@ RESULTS_TABLE
 
 The stretch rows `sfdr` and `compression` gate nothing and are missed at ss_hot, where the model's SFDR over 1 GHz is 48.7 dB and the input P1dB -15.5 dBm. The noise figure is referred to a 290 K source.
 
-The stages are signed off on a capacitance-only extraction. Extracted with resistance too (`make extracted-rc`, `doc/layout.rst`), the noise figure reads 0.45 to 0.49 dB higher at every lock corner (6.57 dB at ss_hot, over the specification's 6.5 dB), the power at tt 4.5% lower and S11 up to 3.9 dB apart, while gain and output CM agree within 0.3 dB and 5 mV. `signoff/pending` lists those misses, the noise figure of 7.09 dB with resistance at the crossing of ss, 1.71 V and 85 C with low resistors, and the margin targets not yet met (NF 5.0 dB at tt and 5.5 dB at every corner, model IIP3 -3.0 dBm, SFDR 50 dB), each with the attempts recorded in `doc/failures.rst`. The S11 and power targets are met and held by their rows `s11_target` and `power_target`. The crossings are in `doc/crossings.rst`, and the stages' own rows and the resistance-extracted figures in `doc/layout.rst`.
+The stages are signed off on a capacitance-only extraction. Extracted with resistance too (`make extracted-rc`, `doc/layout.rst`), the noise figure reads 0.45 to 0.49 dB higher at every lock corner (6.57 dB at ss_hot, over the specification's 6.5 dB), the power 4.2 to 5.2% lower and S11 up to 3.9 dB apart, while gain and output CM agree within 0.3 dB and 5 mV. `signoff/pending` lists those misses, the noise figure of 7.09 dB with resistance at the crossing of ss, 1.71 V and 85 C with low resistors, and the margin targets not yet met (NF 5.0 dB at tt and 5.5 dB at every corner, model IIP3 -3.0 dBm, SFDR 50 dB), each with the attempts recorded in `doc/failures.rst`. The S11 and power targets are met and held by their rows `s11_target` and `power_target`. The crossings are in `doc/crossings.rst`, and the stages' own rows and the resistance-extracted figures in `doc/layout.rst`.
 
 ## Commands
 
