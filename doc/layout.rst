@@ -71,23 +71,23 @@ load, so that no supply current runs in the tap rings.
 Ports
 -----
 
-=========  =====  ===================================================
-Port       Layer  Place
-=========  =====  ===================================================
-inp, inn   met3   stage 1, foot of the gate trunks
-x1n, x1p   met3   stage 1, top of the drain trunks
-x1p, x1n   met4   stage 2, centre of the left and right Cc top plates
-nb1ref     met1   stage 1, at the unit diode
-pb1        met1   stage 1, the bleeds' gate channel
-vg2        met1   stage 2, on the axis at the bottom
-vrep       met2   stage 2, on the axis just above vg2
-pbl        met2   stage 2, on the axis across the bleed gates
-outn, outp met3   stage 2, top of the left and right output trunks
-vdd        met4   stage 1, strap along the top
-vdd        met3   stage 2, strap along the top of the n-wells
-vss        met4   stage 1, plate over the tail
-vss        met4   stage 2, strap across the stage above the plates
-=========  =====  ===================================================
+==========  =====  ====================================================
+Port        Layer  Place
+==========  =====  ====================================================
+inp, inn    met3   stage 1, foot of the gate trunks
+x1n, x1p    met3   stage 1, top of the drain trunks
+x1p, x1n    met4   stage 2, centre of the left and right Cc top plates
+nb1ref      met1   stage 1, at the unit diode
+pb1         met1   stage 1, the bleeds' gate channel
+vg2         met1   stage 2, on the axis at the bottom
+vrep        met2   stage 2, on the axis just above vg2
+pbl         met2   stage 2, on the axis across the bleed gates
+outn, outp  met3   stage 2, top of the left and right output trunks
+vdd         met4   stage 1, strap along the top
+vdd         met3   stage 2, strap along the top of the n-wells
+vss         met4   stage 1, plate over the tail
+vss         met4   stage 2, strap across the stage above the plates
+==========  =====  ====================================================
 
 Resistor heads
 --------------
@@ -102,17 +102,17 @@ resistor in parallel or in series as drawn, and bodies are 48.2, 53.52 and
 44.0 ohm a square times L/W, without the kit's width bias. Values are at
 30 C and move with the resistors' temperature coefficients.
 
-=====  ========  ========  ==========  ================  ===================  ========
-Name   W x L     Segments  Contacts    Heads (ohm)       Body (ohm)           Design
-       (um)                a head      tt / high / low   tt / high / low      (ohm)
-=====  ========  ========  ==========  ================  ===================  ========
-RL     18 x 57.8 2 par.    78          1.86/2.74/0.79    154.8/171.9/141.3    160
-Rf     12 x 79.8 2 par.    51          2.85/4.19/1.20    320.7/356.1/292.7    330
-RT     20 x 20.4 2 par.    232         0.63/0.92/0.26    49.1/54.5/44.8       50
-RS     4 x 32.0  2 ser.    66          8.80/12.96/3.71   385.7/428.3/352.1    400
-RD     3 x 17.1  1         48          6.05/8.91/2.55    273.9/304.2/250.1    285
-RB     5 x 15.0  1         70          4.15/6.11/1.75    144.2/160.1/131.6    150
-=====  ========  ========  ==========  ================  ===================  ========
+====  ==========  ==========  ========  ===============  =================  ======
+Name  W x L (um)  Segments    Contacts  Heads (ohm)      Body (ohm)         Design
+                              a head    tt / high / low  tt / high / low    (ohm)
+====  ==========  ==========  ========  ===============  =================  ======
+RL    18 x 57.8   2 parallel  78        1.86/2.74/0.79   154.8/171.9/141.3  160
+Rf    12 x 79.8   2 parallel  51        2.85/4.19/1.20   320.7/356.1/292.7  330
+RT    20 x 20.4   2 parallel  232       0.63/0.92/0.26   49.1/54.5/44.8     50
+RS    4 x 32.0    2 series    66        8.80/12.96/3.71  385.7/428.3/352.1  400
+RD    3 x 17.1    1           48        6.05/8.91/2.55   273.9/304.2/250.1  285
+RB    5 x 15.0    1           70        4.15/6.11/1.75   144.2/160.1/131.6  150
+====  ==========  ==========  ========  ===============  =================  ======
 
 Magic's resistance extraction sees more than the contact count gives,
 because it lumps a head's merged contact block at its centre and counts the

@@ -143,17 +143,17 @@ Noise by stage
 The noise bench prints each group's share of the output noise at 400 MHz.
 On the schematic at tt:
 
-==============  ===========  ============
-Group           First cut    Re-balanced
-==============  ===========  ============
-source          29.1%        29.1%
-Rf              8.1%         8.9%
-stage-1 pair    33.9%        29.4%
-RL              1.2%         1.6%
-stage-1 bleed   6.0%         2.0%
-Rg              2.8%         2.8%
-rest of stage 2 19.0%        26.2%
-==============  ===========  ============
+===============  ===========  ============
+Group            First cut    Re-balanced
+===============  ===========  ============
+source           29.1%        29.1%
+Rf               8.1%         8.9%
+stage-1 pair     33.9%        29.4%
+RL               1.2%         1.6%
+stage-1 bleed    6.0%         2.0%
+Rg               2.8%         2.8%
+rest of stage 2  19.0%        26.2%
+===============  ===========  ============
 
 The re-balanced column is from the schematic without the stages' wire-load
 estimates, with the 510 um pair, before the pair went back to the fT gm/ID
