@@ -210,16 +210,16 @@ gain, 2 dB of S11, 2% of power and 5 mV of output CM.
 Before the redraw (layout of commit 241ee29, run on 2026-12-24, HD3 with
 resistance not run):
 
-==========  ==============  ==============  ==============  ============  ==============
-Corner      NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
-            R / C           R / C           R / C           R / C         R / C
-==========  ==============  ==============  ==============  ============  ==============
-tt          7.09 / 5.63     14.44 / 16.21   -17.7 / -29.9   23.3 / 30.7   30.4 / 1.1
-ss_hot      7.66 / 6.26     14.90 / 16.46   -13.6 / -18.3   22.3 / 28.3   29.7 / 1.7
-ss_cold     5.92 / 4.50     16.04 / 18.05   -16.1 / -25.9   17.6 / 23.0   21.7 / 4.3
-ff_cold     6.39 / 4.91     13.79 / 15.85   -23.7 / -23.5   22.9 / 31.4   30.6 / 0.9
-ss_hot_rlow 8.17 / 6.70     13.82 / 15.25   -17.1 / -26.0   25.7 / 33.7   34.4 / 2.1
-==========  ==============  ==============  ==============  ============  ==============
+===========  ==============  ==============  ==============  ============  ==============
+Corner       NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
+             R / C           R / C           R / C           R / C         R / C
+===========  ==============  ==============  ==============  ============  ==============
+tt           7.09 / 5.63     14.44 / 16.21   -17.7 / -29.9   23.3 / 30.7   30.4 / 1.1
+ss_hot       7.66 / 6.26     14.90 / 16.46   -13.6 / -18.3   22.3 / 28.3   29.7 / 1.7
+ss_cold      5.92 / 4.50     16.04 / 18.05   -16.1 / -25.9   17.6 / 23.0   21.7 / 4.3
+ff_cold      6.39 / 4.91     13.79 / 15.85   -23.7 / -23.5   22.9 / 31.4   30.6 / 0.9
+ss_hot_rlow  8.17 / 6.70     13.82 / 15.25   -17.1 / -26.0   25.7 / 33.7   34.4 / 2.1
+===========  ==============  ==============  ==============  ============  ==============
 
 After the redraw (layout of commit 2f8a2bc). The resistance-extracted
 figures are the steps of ``make extracted-rc`` run one by one on
@@ -229,15 +229,15 @@ which that run does not simulate and which was run on its own. HD3 with
 resistance ran at the lock corners only, because one transient with
 resistance takes over 30 minutes.
 
-==========  ==============  ==============  ==============  ============  ==============
-Corner      NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
-            R / C           R / C           R / C           R / C         R / C
-==========  ==============  ==============  ==============  ============  ==============
-tt          5.96 / 5.48     16.11 / 16.19   -22.1 / -25.4   29.4 / 30.8   4.1 / 2.3
-ss_hot      6.57 / 6.09     16.27 / 16.47   -15.4 / -16.7   27.1 / 28.3   5.8 / 3.8
-ss_cold     4.85 / 4.40     17.54 / 17.76   -20.0 / -22.5   22.1 / 23.1   8.2 / 6.4
-ff_cold     5.27 / 4.78     15.97 / 16.01   -28.7 / -24.9   29.8 / 31.5   2.9 / 1.6
-==========  ==============  ==============  ==============  ============  ==============
+===========  ==============  ==============  ==============  ============  ==============
+Corner       NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
+             R / C           R / C           R / C           R / C         R / C
+===========  ==============  ==============  ==============  ============  ==============
+tt           5.96 / 5.48     16.11 / 16.19   -22.1 / -25.4   29.4 / 30.8   4.1 / 2.3
+ss_hot       6.57 / 6.09     16.27 / 16.47   -15.4 / -16.7   27.1 / 28.3   5.8 / 3.8
+ss_cold      4.85 / 4.40     17.54 / 17.76   -20.0 / -22.5   22.1 / 23.1   8.2 / 6.4
+ff_cold      5.27 / 4.78     15.97 / 16.01   -28.7 / -24.9   29.8 / 31.5   2.9 / 1.6
+===========  ==============  ==============  ==============  ============  ==============
 
 At the crossings, with resistance: the noise figure is 5.40 dB at
 ss_cold_rlow, 7.09 dB at ss_hot_rlow, 6.54 dB at ff_hot_low, 4.76 dB at
