@@ -105,7 +105,7 @@ detector-law: layout
 # RESISTANCE
 # signoff sim fails on any missed row, and the crossings miss some, so its status is
 # left to the comparison, which fails on any figure that a run did not give. The tone
-# runs come last and apart, because with resistance each takes about 20 minutes, so
+# runs come last and apart, because with resistance each takes over 30 minutes, so
 # the other figures are kept if they are stopped.
 extracted-rc: layout
 	@mkdir -p $(RC)
