@@ -226,8 +226,9 @@ figures are the steps of ``make extracted-rc`` run one by one on
 2026-12-24, and the capacitance-only figures at the lock corners are those
 of the whole sign-off run of the same layout, except power away from tt,
 which that run does not simulate and which was run on its own. HD3 with
-resistance ran at the lock corners only, because one transient with
-resistance takes over 30 minutes.
+resistance gave no figure: one transient with resistance takes over 30
+minutes, and the four lock-corner runs were stopped after 40 minutes to
+leave the cores to the sign-off run.
 
 ===========  ==============  ==============  ==============  ============  ==============
 Corner       NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
