@@ -393,3 +393,20 @@ they concern.
        (50.3 dB). Neither is met, and both stay in ``signoff/pending``
        with their best figures
      - project rows nf_target_tt, nf_target, iip3_target and sfdr_target
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 40 27
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Test-mode figures come from noiseless transients, yet a 2 us reading
+       carries detector noise as large as its shifts
+     - moderate
+     - The datasheet says so and asks for repeated, averaged readings
+     - not simulated

@@ -314,6 +314,8 @@ def test_table_of_the_case_run():
     assert lines["iip3"].over == "not measured" and lines["iip3"].source == "model"
     assert lines["power"].over == "tt only"
     assert lines["peaking"].over == "3 of 4 corners, none at ff_cold"
+    assert lines["testmode"].source == "extracted layout, noiseless transient"
+    assert float(lines["testmode"].greatest) == pytest.approx(0.21)
 
 
 def test_document_says_how_it_was_made(tmp_path):

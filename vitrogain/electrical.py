@@ -176,6 +176,10 @@ def summarise(row, entries, lock_corners):
 # The logic and flow benches simulate no netlist, only the controller's RTL.
 RTL_BENCHES = {"logic": "RTL", "flow": "RTL, stock flow"}
 
+# ngspice's devices are silent in a transient, and over a short reading the
+# detector's own noise is as large as its shifts, so these errors are marked.
+NOISELESS_BENCHES = {"testmode", "testmode_open", "testmode_floating", "testmode_sequence"}
+
 
 def bench_source(run, bench):
     if bench == "model":
@@ -188,7 +192,8 @@ def bench_source(run, bench):
     sources = {netlist_source(folder) for folder in folders}
     if len(sources) > 1:
         raise TableError(f"bench {bench} mixes {' and '.join(sorted(sources))} netlists")
-    return sources.pop()
+    source = sources.pop()
+    return f"{source}, noiseless transient" if bench in NOISELESS_BENCHES else source
 
 
 def bandwidth_line(run, corners):

@@ -78,3 +78,10 @@ max = -10
 unit = "dB"
 samples = 3
 about = "worst S11 over mismatch samples"
+
+[[spec]]
+name = "testmode"
+figure = "testmode.gain_err_db"
+max = 1
+unit = "dB"
+about = "test-mode gain error"

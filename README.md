@@ -33,7 +33,7 @@ Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/
 | s11 | ac.s11_max_db | at most -10 dB | -16.7 dB | ss_hot |
 | noise_figure | noise.nf_400m_db | at most 6.5 dB | 6.092 dB | ss_hot |
 | hd3 | hd3.hd3_dbc | at most -40 dBc | -53.4 dBc | ff_cold |
-| testmode | testmode.gain_err_db | at most 1 dB | 0.2096 dB | ss_hot |
+| testmode | testmode.gain_err_db (noiseless transient) | at most 1 dB | 0.2096 dB | ss_hot |
 | power | power.power_mw | at most 32 mW | 30.8 mW | tt |
 | iip3 | model.iip3_dbm | at least -5 dBm (stretch) | -4.812 dBm | ss_hot |
 | sfdr | model.sfdr_db | at least 50 dB (stretch) | 48.7 dB | ss_hot |
@@ -41,7 +41,7 @@ Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/
 | function | function.gain_db | at least 12 dB | 15.9 dB | ff_cold |
 | gain_mismatch | ac.gain_100m_db | at least 12 dB | 15.8 dB | tt sample 10 |
 | s11_mismatch | ac.s11_max_db | at most -10 dB | -23.3 dB | tt sample 10 |
-| testmode_mismatch | testmode.gain_err_db | at most 1 dB | 0.3456 dB | tt sample 8 |
+| testmode_mismatch | testmode.gain_err_db (noiseless transient) | at most 1 dB | 0.3456 dB | tt sample 8 |
 | stability | stability.mu_min | at least 1 | 1.049 | ss_cold |
 | cm_loop | stability.cm_pm_deg | at least 45 deg | 87.1 deg | ff_cold |
 | startup | startup.settle_us | at most 10 us | 2.854 us | ss_cold |
@@ -51,9 +51,9 @@ Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 12.6 ns | tt |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.3078 ns | tt |
 | flow_violations | flow.violations | at most 0 | 0 | tt |
-| testmode_open | testmode_open.gain_err_db | at most 1 dB | 0.4872 dB | ss_hot |
-| testmode_floating | testmode_floating.gain_err_db | at most 1 dB | 0.2441 dB | tt |
-| testmode_sequence | testmode_sequence.gain_err_db | at most 1 dB | 0.304 dB | ss_hot |
+| testmode_open | testmode_open.gain_err_db (noiseless transient) | at most 1 dB | 0.4872 dB | ss_hot |
+| testmode_floating | testmode_floating.gain_err_db (noiseless transient) | at most 1 dB | 0.2441 dB | tt |
+| testmode_sequence | testmode_sequence.gain_err_db (noiseless transient) | at most 1 dB | 0.304 dB | ss_hot |
 | stability_wide | stability.mu_min_wide | at least 1 | 1.004 | ss_cold |
 | supply_rejection | psrr.psr_dm_max_db | at most -30 dB (stretch) | -36.2 dB | ss_cold |
 | load_overdrive | hd3.load_overdrive_v | at least 0.2 V | 0.2086 V | ss_cold |
