@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/frontamp.toml
 BENCHES := ac noise hd3 function compression power testmode testmode_open testmode_floating testmode_sequence \
 	stability psrr startup dc model logic flow
-CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_hot_low,ff_cold_rhigh,ss_cold_vhigh
+CROSSINGS := ss_cold_rlow,ss_hot_rlow,ff_hot_rlow,ff_hot_low,ff_cold_rhigh,ss_cold_vhigh
 SPLIT_CORNERS := tt,ss_hot,ss_cold,ff_hot_low
 CROSSING_BENCHES := ac noise hd3 function dc testmode
 MISMATCH_BENCHES := ac dc testmode
