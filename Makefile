@@ -17,7 +17,7 @@ FIGURES ?= doc/figures
 ELECTRICAL ?= $(if $(filter doc/figures,$(FIGURES)),doc/electrical.rst,$(FIGURES)/electrical.rst)
 
 .PHONY: setup typical test pytest signoff stages gmid crossings mismatch split bias-tilt detector-law plots layout layout-plots logic flow sequence-sim sequence-settling \
-	extracted-rc noise-breakdown tone-block
+	extracted-rc noise-breakdown tone-block crossings-noise
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,7 +27,7 @@ typical: setup layout sequence-sim
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
 
 # TESTS AND SIGN-OFF
-test: pytest stages signoff
+test: pytest stages signoff crossings-noise
 	$(MAKE) plots FIGURES=build/figures
 
 pytest:
@@ -81,6 +81,12 @@ crossings: layout
 	@mkdir -p build
 	signoff sim crossings/frontamp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 0 --out build/signoff/crossings | tee build/crossings.log
+
+# The noise figure at every crossing, the one crossing row that CI holds, since
+# the hot ones with low resistors have the least margin of any corner.
+crossings-noise: layout
+	signoff sim crossings/frontamp_crossings.toml noise --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/signoff/crossings_noise
 
 mismatch: layout
 	@mkdir -p build

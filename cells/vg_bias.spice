@@ -28,8 +28,12 @@ XMpref pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=
 * the cold one keeps its IIP3, while stage 2 and the bleeds stay on pb1. The unit
 * diode and its filter sit in vg_stage1, beside the tail, so that both share the
 * tail's source strap.
-XMw1 nb1ref wref w1src vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 $ copy of XMw
-XRw1 vdd w1src vss sky130_fd_pr__res_high_po w=1.41 l=9
+* XMw1 is eight times as wide as XMw, so its VSG moves little with its current
+* and the branch follows the resistor corner more closely. At 85 C the tail
+* rises 23% from high to low resistors, which keeps the first stage's gain up
+* where RL is lowest and stage 2's noise would otherwise weigh most.
+XMw1 nb1ref wref w1src vdd sky130_fd_pr__pfet_01v8 W=640 L=1 nf=64 ad=92.8 as=94.25 pd=658.56 ps=668.85 $ gm/ID 17 at tt
+XRw1 vdd w1src vss sky130_fd_pr__res_high_po w=1.41 l=15
 XRsh nb1ref vss vss sky130_fd_pr__res_high_po w=1.41 l=100
 
 * FIXED PMOS REFERENCE

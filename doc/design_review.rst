@@ -170,10 +170,10 @@ Review of the revised plan
    * - A patch to a drawn stage's schematic no longer changes what is
        simulated, so it plants no fault
      - serious
-     - The circuit fault is now a slip in ``vg_bias`` (first the nb1 unit
-       diode's width, and since the diode moved into stage 1 the width of
-       the source that feeds it, ``nb1_source_width``), and a layout fault
-       in the layout script (``stage1_rf_wrong_output``) is caught by LVS
+     - The circuit fault is a slip in ``vg_bias``, which stays schematic
+       (the nb1 branch's Rw1 typed ten times too long,
+       ``nb1_resistor_length``), and a layout fault in the layout script
+       (``stage1_rf_wrong_output``) is caught by LVS
      - faults check of ``signoff/frontamp.toml`` and
        ``signoff/vg_stage1.toml``
    * - IIP3 from the transistor HD3 missed -5 dBm at three places, by
@@ -410,3 +410,9 @@ Findings after sign-off
      - moderate
      - The datasheet says so and asks for repeated, averaged readings
      - not simulated
+   * - NF 6.54 dB at ff, 1.71 V, 85 C with low resistors, where the first
+       stage's gain is lowest
+     - minor
+     - XMw1 is 640 um, so the tail follows the resistor corner. 6.43 dB at
+       worst
+     - row noise_figure_crossings, ``make crossings-noise`` in CI

@@ -492,3 +492,28 @@ Result and analysis
   set by the stage-2 pair's VDS at the signal peak, which the same supply
   and VOCM bound. Both targets stay in ``signoff/pending`` with these
   figures.
+
+Crossings
+---------
+
+The entry below was run with ``signoff sim`` on the extracted stages
+(capacitance only) on 2026-12-25, at every crossing of tt, ss and ff with
+1.71 and 1.89 V, -40 and 85 C and the low, nominal and high resistor and
+capacitor corners.
+
+Noise figure of 6.54 dB at ff, 1.71 V, 85 C and low resistors
+  No lock corner or crossing ran fast transistors hot with low resistors,
+  and there the noise figure read 6.538 dB, over the 6.5 dB row (6.544 dB
+  at ss in the same place). The chain's gain at 100 MHz was 15.18 dB, the
+  lowest anywhere, and stage 2 gave about 28% of the output noise at
+  400 MHz against 21% at ss_hot (schematic breakdown). The first stage's
+  gain falls with the resistor corner, because RL falls 24% from high to
+  low resistors while the tail rose only 14%: the 80 um source of the nb1
+  branch ran at gm/ID 10 with 0.2 V across Rw1, so its own VSG took up a
+  third of the change. A fixed sink from ibias on the branch was swept
+  first, in ``vg_bias`` alone, and gave 3% more tail at low resistors for
+  5% less at ss, -40 C. Fix: XMw1 is 640 um (gm/ID 17, 0.32 V across
+  Rw1), and Rw1 went from 9 to 15 um. At 85 C the tail now rises 23% from
+  high to low resistors, the worst noise figure over the 36 crossings is
+  6.43 dB (ss, 1.71 V, 85 C, low resistors), ss_hot reads 6.07 dB, and the
+  power at tt rose from 30.79 to 31.09 mW.

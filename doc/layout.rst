@@ -207,48 +207,31 @@ at the lock corners and crossings beside the capacitance-only sign-off
 extraction. At every lock corner it holds the two within 0.3 dB of NF and
 gain, 2 dB of S11, 2% of power and 5 mV of output CM.
 
-Before the redraw (layout of commit 241ee29, run on 2026-12-24, HD3 with
-resistance not run):
+The table gives the layout of commit 2f8a2bc with the present ``vg_bias``,
+from the steps of ``make extracted-rc`` run one by one on 2026-12-25 (ac,
+noise, power and dc, with resistance and with capacitance only). HD3 with
+resistance was not run, because one transient with resistance takes over
+30 minutes.
 
 ===========  ==============  ==============  ==============  ============  ==============
 Corner       NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
              R / C           R / C           R / C           R / C         R / C
 ===========  ==============  ==============  ==============  ============  ==============
-tt           7.09 / 5.63     14.44 / 16.21   -17.7 / -29.9   23.3 / 30.7   30.4 / 1.1
-ss_hot       7.66 / 6.26     14.90 / 16.46   -13.6 / -18.3   22.3 / 28.3   29.7 / 1.7
-ss_cold      5.92 / 4.50     16.04 / 18.05   -16.1 / -25.9   17.6 / 23.0   21.7 / 4.3
-ff_cold      6.39 / 4.91     13.79 / 15.85   -23.7 / -23.5   22.9 / 31.4   30.6 / 0.9
-ss_hot_rlow  8.17 / 6.70     13.82 / 15.25   -17.1 / -26.0   25.7 / 33.7   34.4 / 2.1
+tt           5.93 / 5.45     16.18 / 16.27   -22.6 / -26.0   29.7 / 31.1   4.1 / 2.3
+ss_hot       6.55 / 6.07     16.32 / 16.52   -15.5 / -16.9   27.2 / 28.6   5.8 / 3.8
+ss_cold      4.92 / 4.47     17.33 / 17.55   -19.1 / -21.3   21.5 / 22.5   8.2 / 6.4
+ff_cold      5.25 / 4.77     16.01 / 16.05   -28.3 / -24.6   30.0 / 31.6   2.9 / 1.6
 ===========  ==============  ==============  ==============  ============  ==============
 
-After the redraw (layout of commit 2f8a2bc). The resistance-extracted
-figures are the steps of ``make extracted-rc`` run one by one on
-2026-12-24, and the capacitance-only figures at the lock corners are those
-of the whole sign-off run of the same layout, except power away from tt,
-which that run does not simulate and which was run on its own. HD3 with
-resistance gave no figure: one transient with resistance takes over 30
-minutes, and the four lock-corner runs were stopped after 40 minutes to
-leave the cores to the sign-off run.
+At the crossings, with resistance: the noise figure is 5.36 dB at
+ss_cold_rlow, 6.99 dB at ss_hot_rlow, 6.93 dB at ff_hot_rlow, 6.52 dB at
+ff_hot_low, 4.85 dB at ff_cold_rhigh and 4.81 dB at ss_cold_vhigh, the gain
+15.37 to 17.23 dB, and S11 -16.7 dB at worst (ff_hot_low).
 
-===========  ==============  ==============  ==============  ============  ==============
-Corner       NF (dB)         Gain (dB)       S11 (dB)        Power (mW)    CM error (mV)
-             R / C           R / C           R / C           R / C         R / C
-===========  ==============  ==============  ==============  ============  ==============
-tt           5.96 / 5.48     16.11 / 16.19   -22.1 / -25.4   29.4 / 30.8   4.1 / 2.3
-ss_hot       6.57 / 6.09     16.27 / 16.47   -15.4 / -16.7   27.1 / 28.3   5.8 / 3.8
-ss_cold      4.85 / 4.40     17.54 / 17.76   -20.0 / -22.5   22.1 / 23.1   8.2 / 6.4
-ff_cold      5.27 / 4.78     15.97 / 16.01   -28.7 / -24.9   29.8 / 31.5   2.9 / 1.6
-===========  ==============  ==============  ==============  ============  ==============
-
-At the crossings, with resistance: the noise figure is 5.40 dB at
-ss_cold_rlow, 7.09 dB at ss_hot_rlow, 6.54 dB at ff_hot_low, 4.76 dB at
-ff_cold_rhigh and 4.73 dB at ss_cold_vhigh, the gain 15.16 to 17.48 dB, and
-S11 -16.6 dB at worst (ff_hot_low).
-
-Gain and output CM now agree within their tolerances at every lock corner,
-and the output CM error is under 10 mV everywhere. The noise figure still
-reads 0.45 to 0.49 dB higher with resistance, the power 4.2 to 5.2% lower
-and S11 up to 3.9 dB apart, so the agreement of the make target is not reached, and
+Gain and output CM agree within their tolerances at every lock corner, and
+the output CM error is under 10 mV everywhere. The noise figure reads 0.45
+to 0.48 dB higher with resistance, the power 4.3 to 5.2% lower and S11 up
+to 3.7 dB apart, so the agreement of the make target is not reached, and
 ``signoff/pending`` lists it. Two parts of the extraction account for most
 of it. Magic lumps each gate finger's node at its centre, so the stage-1
 gate network reads 3.8 ohm from the port to all 96 gates against about
@@ -256,5 +239,5 @@ gate network reads 3.8 ohm from the port to all 96 gates against about
 the input resistance. It also lumps each resistor head at the centre of its
 contact block, which puts several ohms more on RT, RL and Rf than the
 contact count gives and lowers the stage currents. With resistance the noise
-figure at ss_hot is 6.57 dB, over the specification's 6.5 dB, and
+figure at ss_hot is 6.55 dB, over the specification's 6.5 dB, and
 ``signoff/pending`` lists that too.

@@ -126,13 +126,17 @@ corners and the four crossings (the attempts are in ``failures.rst``):
   to 85 C and falls with the poly corner. With a fixed current the
   first-stage gain spread 3.8 dB over the places, and it now spreads 1.6 dB.
 - Stage 1 was cut to about 14.5 dB, with RL 155 ohm and Rf 314 ohm.
-- The stage-1 tail later got a reference branch of its own, with a shunt
+- The stage-1 tail has a reference branch of its own, with a shunt
   resistor across its NMOS diode that takes a share falling with
-  temperature. The tail current then rises 35% from -40 to 85 C at ss
-  where pb1 rises 20% (``make bias-tilt``, ``vg_bias`` alone), so the
-  noise figure against a 290 K source holds at 85 C and IIP3 at -40 C.
-  Stage 2 and the bleeds stay on pb1, because cutting stage 2's current at
-  -40 C raised its HD3 (``failures.rst``, Noise figure against a 290 K source).
+  temperature, and a source (XMw1, 640/1 at gm/ID 17) whose VSG moves
+  little with its current, so that the branch follows the resistor corner
+  closely. At ss the tail current rises 45% from -40 to 85 C, where pb1
+  rises 20%, and at 85 C it rises 23% from high to low resistors, where RL
+  falls 24% (``make bias-tilt``, ``vg_bias`` alone). The noise figure
+  against a 290 K source then holds at 85 C with low resistors, where the
+  first stage's gain is lowest, and IIP3 at -40 C. Stage 2 and the bleeds
+  stay on pb1, because cutting stage 2's current at -40 C raised its HD3
+  (``failures.rst``, Noise figure against a 290 K source).
 
 The gain and IIP3 at every lock corner and crossing, on the extracted
 stages, are in ``crossings.rst`` and the README.

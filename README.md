@@ -17,7 +17,7 @@ A wideband, linear receive front amplifier for a copper and optical network-link
  clk, rst_n, test_req, read_out ─► vg_testctl ─► test_en, det_sel, ready   (core domain)
 ```
 
-The first stage is an NMOS pair with resistive shunt feedback, whose feedback resistor sets the input resistance. The second stage is AC-coupled, source degenerated, and loaded by PMOS active inductors: a diode-connected PMOS whose gate is reached through a series resistor, with a MIM capacitor from gate to supply. A half-size replica of one second-stage half, closed by an OTA onto the bleed gates, holds the output common mode at VDD/3, and the midpoint of the second stage's output resistor returns to the replica node so that the loop corrects the stage too. The first stage's tail copies a unit diode drawn beside it on the same source strap, and a small RC snubber on the tail node damps the pair's common-mode follower action. The stage currents follow a reference that rises with temperature and falls with the poly corner, and the first stage's tail has a branch of its own that rises faster, which holds the noise figure at 85 C. Every block is hand-written SPICE in `cells/`, one block a file, and both gain stages are drawn by `layout/vg_stages.py` (see [doc/layout.rst](doc/layout.rst)). The test-mode controller is SystemVerilog in `rtl/` ([doc/logic.rst](doc/logic.rst)), and a behavioural model in `model/` ([doc/model.rst](doc/model.rst)) judges the stretch rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The first stage is an NMOS pair with resistive shunt feedback, whose feedback resistor sets the input resistance. The second stage is AC-coupled, source degenerated, and loaded by PMOS active inductors: a diode-connected PMOS whose gate is reached through a series resistor, with a MIM capacitor from gate to supply. A half-size replica of one second-stage half, closed by an OTA onto the bleed gates, holds the output common mode at VDD/3, and the midpoint of the second stage's output resistor returns to the replica node so that the loop corrects the stage too. The first stage's tail copies a unit diode drawn beside it on the same source strap, and a small RC snubber on the tail node damps the pair's common-mode follower action. The stage currents follow a reference that rises with temperature and falls with the poly corner. The first stage's tail has a branch of its own that rises faster with temperature and follows the resistor corner more closely, which holds the noise figure at 85 C with low resistors, where the first stage's gain is lowest. Every block is hand-written SPICE in `cells/`, one block a file, and both gain stages are drawn by `layout/vg_stages.py` (see [doc/layout.rst](doc/layout.rst)). The test-mode controller is SystemVerilog in `rtl/` ([doc/logic.rst](doc/logic.rst)), and a behavioural model in `model/` ([doc/model.rst](doc/model.rst)) judges the stretch rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
@@ -75,9 +75,10 @@ The stages are signed off on a capacitance-only extraction. Extracted with resis
 | Command | What it does |
 | --- | --- |
 | `make typical` | installs the Python packages, draws the gain stages, builds the co-simulated controller, then runs every bench at typical in parallel on all cores and prints every figure with its row and limit (`signoff sim`, extracted stages) |
-| `make test` | the Python tests, then `make layout`, the two stage configurations and `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending` and draws the datasheet's curves and table from that run into `build/figures/` |
+| `make test` | the Python tests, then `make layout`, the two stage configurations and `signoff run signoff/frontamp.toml` whole, then prints `signoff/pending`, runs `make crossings-noise` and draws the datasheet's curves and table from the sign-off run into `build/figures/` |
 | `make plots` | the datasheet's curves and electrical table from the last whole run (`RUN=`, `FIGURES=` for other folders) |
 | `make crossings` | ac, noise, hd3, function, dc and testmode at the crossings of the corners' ranges, outside CI (results in doc/crossings.rst) |
+| `make crossings-noise` | the noise bench at every crossing, held to the row `noise_figure_crossings` of `crossings/frontamp_crossings.toml` (fails on a miss) |
 | `make mismatch` | ac, dc and testmode over 100 fixed-seed mismatch samples at tt, outside CI (results in doc/mismatch.rst) |
 | `make split` | each stage's own HD3 and the stage-2 pair's headroom at four places (results in doc/sizing.rst) |
 | `make bias-tilt` | the stage-1 tail's and pb1's reference currents at the four corners, from `vg_bias` alone |
