@@ -23,52 +23,52 @@ The first stage is an NMOS pair with resistive shunt feedback, whose feedback re
 
 Worst figure over the four corners of the specification (tt; ss at 1.71 V and 85 C; ss at 1.71 V and -40 C; ff at 1.89 V and -40 C, with the resistor and capacitor corners) and, where the row says so, over ten fixed-seed mismatch samples at tt. The transistor figures come from the extracted layout of both gain stages (capacitance only), simulated with `vg_bias` and `vg_testmode` from their schematics, which signoff reports as "on the schematic" because those two blocks are not drawn. The `model.*` figures come from the behavioural model, fitted at each corner to the same extracted stages. `logic.*` and `flow.*` come from the controller's RTL in Icarus and from the stock OpenROAD flow, which times its own slow and fast corners with a 5% derate. Rows below `flow_violations` are the project's own.
 
-Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/frontamp.toml`) on a fresh clone of commit 2f8a2bc on 2026-12-24, verdict SIGNOFF PASS, with the three planted faults of this configuration caught. The whole `.ci/run` took 51.1 minutes of wall time on eight cores and 232 CPU minutes, while other simulations of this work shared the cores, so its time alone was not measured. `signoff run signoff/vg_stage1.toml` (with its layout fault caught) and `signoff/vg_stage2.toml` end SIGNOFF PASS in the same run. The datasheet's electrical table (`doc/electrical.rst`) and curves are drawn from this run by `make plots`. At tt the gain is 16.2 dB, S11 -25.4 dB, the noise figure 5.48 dB and the model's IIP3 -3.33 dBm.
+Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/frontamp.toml` and `make crossings-noise`) on a fresh clone of commit 67096e5 on 2026-12-25, with an empty HOME, verdict SIGNOFF PASS, with the three planted faults of this configuration caught. The whole `.ci/run` took 50.2 minutes of wall time on eight cores and 315 CPU minutes, with nothing else running, over the 30 minutes that CI aims at. The four test-mode sequence runs started last and took about 16 minutes each, which set the end of the run. `signoff run signoff/vg_stage1.toml` (with its layout fault caught) and `signoff/vg_stage2.toml` end SIGNOFF PASS in the same run. The datasheet's electrical table (`doc/electrical.rst`) and curves are drawn from this run by `make plots`. At tt the gain is 16.3 dB, S11 -26.0 dB, the noise figure 5.45 dB and the model's IIP3 -3.33 dBm.
 
 | Row | Figure | Limit | Worst | At |
 | --- | --- | --- | --- | --- |
-| gain | ac.gain_100m_db | at least 12 dB | 16.0 dB | ff_cold |
-| flatness | ac.flat_dev_db | at most 3 dB | 1.757 dB | ss_cold |
-| peaking | ac.peaking_db | at most 1.5 dB | 0.02715 dB | ss_cold |
-| s11 | ac.s11_max_db | at most -10 dB | -16.7 dB | ss_hot |
-| noise_figure | noise.nf_400m_db | at most 6.5 dB | 6.092 dB | ss_hot |
-| hd3 | hd3.hd3_dbc | at most -40 dBc | -53.4 dBc | ff_cold |
-| testmode | testmode.gain_err_db (noiseless transient) | at most 1 dB | 0.2096 dB | ss_hot |
-| power | power.power_mw | at most 32 mW | 30.8 mW | tt |
-| iip3 | model.iip3_dbm | at least -5 dBm (stretch) | -4.812 dBm | ss_hot |
-| sfdr | model.sfdr_db | at least 50 dB (stretch) | 48.7 dB | ss_hot |
-| function_tt | function.gain_db | at least 12 dB | 16.1 dB | tt |
-| function | function.gain_db | at least 12 dB | 15.9 dB | ff_cold |
-| gain_mismatch | ac.gain_100m_db | at least 12 dB | 15.8 dB | tt sample 10 |
-| s11_mismatch | ac.s11_max_db | at most -10 dB | -23.3 dB | tt sample 10 |
-| testmode_mismatch | testmode.gain_err_db (noiseless transient) | at most 1 dB | 0.3456 dB | tt sample 8 |
+| gain | ac.gain_100m_db | at least 12 dB | 16.05 dB | ff_cold |
+| flatness | ac.flat_dev_db | at most 3 dB | 1.764 dB | ss_cold |
+| peaking | ac.peaking_db | at most 1.5 dB | 0.02728 dB | ss_cold |
+| s11 | ac.s11_max_db | at most -10 dB | -16.9 dB | ss_hot |
+| noise_figure | noise.nf_400m_db | at most 6.5 dB | 6.07 dB | ss_hot |
+| hd3 | hd3.hd3_dbc | at most -40 dBc | -53.48 dBc | ff_cold |
+| testmode | testmode.gain_err_db (noiseless transient) | at most 1 dB | 0.4122 dB | ss_cold |
+| power | power.power_mw | at most 32 mW | 31.09 mW | tt |
+| iip3 | model.iip3_dbm | at least -5 dBm (stretch) | -4.84 dBm | ss_hot |
+| sfdr | model.sfdr_db | at least 50 dB (stretch) | 48.67 dB | ss_hot |
+| function_tt | function.gain_db | at least 12 dB | 16.22 dB | tt |
+| function | function.gain_db | at least 12 dB | 15.98 dB | ff_cold |
+| gain_mismatch | ac.gain_100m_db | at least 12 dB | 15.86 dB | tt sample 10 |
+| s11_mismatch | ac.s11_max_db | at most -10 dB | -24.01 dB | tt sample 10 |
+| testmode_mismatch | testmode.gain_err_db (noiseless transient) | at most 1 dB | 0.3169 dB | tt sample 1 |
 | stability | stability.mu_min | at least 1 | 1.049 | ss_cold |
 | cm_loop | stability.cm_pm_deg | at least 45 deg | 87.1 deg | ff_cold |
-| startup | startup.settle_us | at most 10 us | 2.854 us | ss_cold |
-| model_agreement | model.gain_err_db | at most 0.5 dB | 0.003467 dB | ss_hot |
+| startup | startup.settle_us | at most 10 us | 2.929 us | ss_cold |
+| model_agreement | model.gain_err_db | at most 0.5 dB | 0.003468 dB | ss_hot |
 | logic_bench | logic.failures | at most 0 | 0 | tt |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | tt |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 12.6 ns | tt |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 12.64 ns | tt |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.3078 ns | tt |
 | flow_violations | flow.violations | at most 0 | 0 | tt |
-| testmode_open | testmode_open.gain_err_db (noiseless transient) | at most 1 dB | 0.4872 dB | ss_hot |
-| testmode_floating | testmode_floating.gain_err_db (noiseless transient) | at most 1 dB | 0.2441 dB | tt |
-| testmode_sequence | testmode_sequence.gain_err_db (noiseless transient) | at most 1 dB | 0.304 dB | ss_hot |
+| testmode_open | testmode_open.gain_err_db (noiseless transient) | at most 1 dB | 0.5405 dB | ss_hot |
+| testmode_floating | testmode_floating.gain_err_db (noiseless transient) | at most 1 dB | 0.5911 dB | ss_hot |
+| testmode_sequence | testmode_sequence.gain_err_db (noiseless transient) | at most 1 dB | 0.2028 dB | ss_hot |
 | stability_wide | stability.mu_min_wide | at least 1 | 1.004 | ss_cold |
-| supply_rejection | psrr.psr_dm_max_db | at most -30 dB (stretch) | -36.2 dB | ss_cold |
-| load_overdrive | hd3.load_overdrive_v | at least 0.2 V | 0.2086 V | ss_cold |
+| supply_rejection | psrr.psr_dm_max_db | at most -30 dB (stretch) | -36.42 dB | ss_cold |
+| load_overdrive | hd3.load_overdrive_v | at least 0.2 V | 0.2085 V | ss_cold |
 | output_cm | dc.ocm_err_mv | at most 25 mV | 6.367 mV | ss_cold |
-| output_cm_mismatch | dc.ocm_err_mv | at most 25 mV | 11.8 mV | tt sample 8 |
-| iip3_transistor | hd3.iip3_est_dbm | at least -5 dBm | -4.308 dBm | ss_cold |
-| model_gain | model.gain_db | at least 12 dB | 16.0 dB | ff_cold |
-| gain_ceiling | ac.gain_100m_db | at most 18.5 dB | 17.8 dB | ss_cold |
-| s11_target | ac.s11_max_db | at most -15 dB | -16.7 dB | ss_hot |
-| power_target | power.power_mw | at most 31.5 mW | 30.8 mW | tt |
-| compression | compression.p1db_dbm | at least -15 dBm (stretch) | -15.5 dBm | ss_hot |
+| output_cm_mismatch | dc.ocm_err_mv | at most 25 mV | 11.83 mV | tt sample 8 |
+| iip3_transistor | hd3.iip3_est_dbm | at least -5 dBm | -4.223 dBm | ss_cold |
+| model_gain | model.gain_db | at least 12 dB | 16.05 dB | ff_cold |
+| gain_ceiling | ac.gain_100m_db | at most 18.5 dB | 17.55 dB | ss_cold |
+| s11_target | ac.s11_max_db | at most -15 dB | -16.9 dB | ss_hot |
+| power_target | power.power_mw | at most 31.5 mW | 31.09 mW | tt |
+| compression | compression.p1db_dbm | at least -15 dBm (stretch) | -15.55 dBm | ss_hot |
 
-The stretch rows `sfdr` and `compression` gate nothing and are missed at ss_hot, where the model's SFDR over 1 GHz is 48.7 dB and the input P1dB -15.5 dBm. The noise figure is referred to a 290 K source.
+The stretch rows `sfdr` and `compression` gate nothing. The model's SFDR over 1 GHz misses 50 dB at ss_hot (48.7 dB), and the input P1dB misses -15 dBm at ss_hot (-15.5 dBm) and ss_cold (-15.2 dBm). The noise figure is referred to a 290 K source. On the same extraction it is at most 6.43 dB at every crossing of tt, ss and ff with 1.71 and 1.89 V, -40 and 85 C and the three resistor and capacitor corners (`make crossings-noise` holds the six named crossings in CI, and `doc/crossings.rst` gives the sweep).
 
-The stages are signed off on a capacitance-only extraction. Extracted with resistance too (`make extracted-rc`, `doc/layout.rst`), the noise figure reads 0.45 to 0.49 dB higher at every lock corner (6.57 dB at ss_hot, over the specification's 6.5 dB), the power 4.2 to 5.2% lower and S11 up to 3.9 dB apart, while gain and output CM agree within 0.3 dB and 5 mV. `signoff/pending` lists those misses, the noise figure of 7.09 dB with resistance at the crossing of ss, 1.71 V and 85 C with low resistors, and the margin targets not yet met (NF 5.0 dB at tt and 5.5 dB at every corner, model IIP3 -3.0 dBm, SFDR 50 dB), each with the attempts recorded in `doc/failures.rst`. The S11 and power targets are met and held by their rows `s11_target` and `power_target`. The crossings are in `doc/crossings.rst`, and the stages' own rows and the resistance-extracted figures in `doc/layout.rst`.
+The stages are signed off on a capacitance-only extraction. Extracted with resistance too (`make extracted-rc`, run of 2026-12-25 in `doc/layout.rst`), the noise figure reads 0.45 to 0.48 dB higher at every lock corner, so it misses the specification's 6.5 dB at ss_hot (6.55 dB) and, among the crossings, at ss_hot_rlow (6.99 dB), ff_hot_rlow (6.93 dB) and ff_hot_low (6.52 dB). The power reads 4.3 to 5.2% lower and S11 up to 3.7 dB apart, while gain and output CM agree within 0.3 dB and 5 mV. `signoff/pending` lists those misses and the margin targets not yet met (NF 5.0 dB at tt and 5.5 dB at every corner, model IIP3 -3.0 dBm, SFDR 50 dB), each with the attempts recorded in `doc/failures.rst`. The S11 and power targets are met and held by their rows `s11_target` and `power_target`. The stages' own rows and the resistance-extracted figures are in `doc/layout.rst`.
 
 ## Commands
 
