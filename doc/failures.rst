@@ -287,6 +287,13 @@ Truncated sweep row reported as an unreadable number
   NumPy raises ValueError for rows of unequal length before the intended
   check. Fix: row lengths are checked first, and the error names the row.
 
+Bias fault that the gain row no longer caught
+  With XMw1 at 640 um, the planted slip of its width (64 typed for 640)
+  left the gain at 13.4 dB at worst (ac bench at the lock corners), above
+  the 12 dB row, because the narrower source still sets a current. Fix: the
+  fault is Rw1 typed 150 for 15 um (``nb1_resistor_length``), which the
+  gain row catches in the faults check.
+
 Layout
 ------
 

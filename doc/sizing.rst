@@ -132,7 +132,8 @@ corners and the four crossings (the attempts are in ``failures.rst``):
   little with its current, so that the branch follows the resistor corner
   closely. At ss the tail current rises 45% from -40 to 85 C, where pb1
   rises 20%, and at 85 C it rises 23% from high to low resistors, where RL
-  falls 24% (``make bias-tilt``, ``vg_bias`` alone). The noise figure
+  falls 24% (the bias_tilt bench of ``make bias-tilt``, ``vg_bias`` alone,
+  also run at ss_hot_rlow on 2026-12-25). The noise figure
   against a 290 K source then holds at 85 C with low resistors, where the
   first stage's gain is lowest, and IIP3 at -40 C. Stage 2 and the bleeds
   stay on pb1, because cutting stage 2's current at -40 C raised its HD3
