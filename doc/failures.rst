@@ -300,7 +300,8 @@ Layout
 These were met while drawing the two gain stages with ``layout/vg_stages.py``.
 The checks are ``signoff extract`` and ``signoff run`` on
 ``signoff/vg_stage1.toml`` and ``signoff/vg_stage2.toml``, which run Magic's
-full rules, the kit's KLayout deck, netgen and the extracted benches.
+full rules, the kit's KLayout deck ``sky130A_mr.drc``, netgen and the extracted
+benches.
 
 Finger straps without vias
   The first stage-1 extraction found 176 nets against 9, because no via1 was
@@ -334,6 +335,15 @@ Gate contact too near p+ diffusion
   The gate bar was 0.15 um from the diffusion, which put its contact 0.23 um
   from the bleed's p+ diffusion against 0.235 um (licon.9 with psdm.5a). Fix:
   the bar is 0.16 um from the diffusion.
+
+End dummies' gate contacts short of contact implant
+  The npc over each row of gate contacts ended at the ends of the diffusion,
+  0.06 um from the gate contact of each end dummy, against the 0.1 um of
+  licon.15: 26 contacts in stage 1 and 12 in stage 2, reported by the kit's
+  KLayout deck ``sky130A.lydrc`` with its front-end rules on. The sign-off DRC
+  does not read licon.15. Fix: the npc reaches 0.1 um past those contacts,
+  and ``tests/test_layout.py`` checks every poly contact of both drawings.
+  The capacitance-only extraction of both stages did not change.
 
 Crowded via2 at the output trunk
   Two like-net metal2 rows that overlap (the bleed's outn bus and the pair's)

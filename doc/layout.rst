@@ -16,6 +16,12 @@ wherever a column, bus or trunk crosses another piece of its own net. Supply
 and ground leave each stage on metal3 or metal4 straps, labelled at the
 strap, so the stages can be joined at the top level without narrowing.
 
+Each row of gate contacts lies under one strip of contact implant (npc) that
+reaches 0.1 um past every poly contact, the end dummies' contacts included,
+as the kit's rule licon.15 asks. The sign-off DRC does not read that rule (its
+KLayout deck has no licon.15, and Magic draws its own npc when it writes a
+layout), so ``tests/test_layout.py`` checks it on both drawings.
+
 Stage 1
 -------
 

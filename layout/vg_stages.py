@@ -98,6 +98,7 @@ def rated(d, branch, level, width=None, cuts=None):
 CONTACT = 0.17
 GATE_GAP = 0.06      # diffusion contact to gate
 DIFF_END = 0.06      # diffusion beyond its last contact
+NPC_ENCLOSE = 0.1    # contact implant beyond a poly contact (licon.15)
 BAR_GAP = 0.16       # diffusion to gate bar, for 0.235 um from a gate contact to p+ diffusion
 BAR = 0.33           # gate bar height
 IMPLANT = 0.125
@@ -292,14 +293,16 @@ def mos(d, wiring, x0, y0, kind, l, w, gates, strips, sides):
                 buses[side] = (net, min(lx0, extent[1]) if extent else lx0, max(lx1, extent[2]) if extent else lx1)
         index = end + 1
 
-    # contact implant over every gate bar row, one piece across the row
+    # contact implant over every gate bar row, one piece across the row; a dummy's contact lies
+    # DIFF_END inside the diffusion's end, so the implant reaches past that end
+    npc = (x0 + DIFF_END - NPC_ENCLOSE, x1 - DIFF_END + NPC_ENCLOSE)
     for side in ("top", "bottom"):
         if pads[side] or (side == "top" and None in gates):
             c0, c1 = contact_row[side]
-            d.box(NPC, x0, c0 - 0.1, x1, c1 + 0.1)
+            d.box(NPC, npc[0], c0 - NPC_ENCLOSE, npc[1], c1 + NPC_ENCLOSE)
     gate_y = {side: (contact_row[side][0] - 0.06, contact_row[side][1] + 0.06) for side in bar}
     return {"x0": x0, "x1": x1, "y0": y0, "y1": y1, "strips": strip_x, "buses": buses, "pads": pads,
-            "gate_y": gate_y}
+            "gate_y": gate_y, "npc": npc}
 
 
 def gate_bus(d, row, side, x0, x1):
@@ -485,7 +488,8 @@ def row_width(l, fingers):
 def channel(d, lower, upper, joined):
     """Fill the gap between two rows' facing gate bars: contact implant always, metal1 when one net."""
     x0, x1 = min(lower["x0"], upper["x0"]), max(lower["x1"], upper["x1"])
-    d.box(NPC, x0, lower["gate_y"]["top"][0] - 0.04, x1, upper["gate_y"]["bottom"][1] + 0.04)
+    n0, n1 = min(lower["npc"][0], upper["npc"][0]), max(lower["npc"][1], upper["npc"][1])
+    d.box(NPC, n0, lower["gate_y"]["top"][0] - 0.04, n1, upper["gate_y"]["bottom"][1] + 0.04)
     if joined:
         d.box(M1, x0, lower["gate_y"]["top"][0], x1, upper["gate_y"]["bottom"][1])
         return lower["gate_y"]["top"][0], upper["gate_y"]["bottom"][1]
@@ -578,7 +582,7 @@ def stage1():
     triode = mos(d, wiring, snub_x0, y, "n", snub_r["l"], snub_r["w"] / snub_r["nf"], gates, triode_strips,
                  ["bottom"] * len(gates))
     g0, g1 = gate_bus(d, cap, "bottom", cap["x0"], spine + 1.0)
-    d.box(NPC, cap["x0"], g0 - 0.04, triode["x1"], g1 + 0.04)
+    d.box(NPC, cap["npc"][0], g0 - 0.04, triode["npc"][1], g1 + 0.04)
     d.stack(spine, g0, spine + 1.0, g1 + 0.6, "m1", "m4")
     taps_beside(d, cap, cap)
     snub_y = y + 3.0
@@ -933,10 +937,10 @@ def stage2():
             x += widths[k] + island_gap
         pads = {side: [pad for part in parts for pad in part["pads"][side]] for side in ("top", "bottom")}
         row = {"x0": parts[0]["x0"], "x1": parts[-1]["x1"], "y0": y, "y1": y + pair_w, "gate_y": parts[0]["gate_y"],
-               "pads": pads}
+               "pads": pads, "npc": (parts[0]["npc"][0], parts[-1]["npc"][1])}
         d.box(NSDM, row["x0"] - IMPLANT, y - IMPLANT, row["x1"] + IMPLANT, y + pair_w + IMPLANT)
         for g0, g1 in row["gate_y"].values():
-            d.box(NPC, row["x0"], g0 - 0.04, row["x1"], g1 + 0.04)
+            d.box(NPC, row["npc"][0], g0 - 0.04, row["npc"][1], g1 + 0.04)
         rows.append(row)
         y += pair_w + PAIR_GAP
 
