@@ -416,3 +416,9 @@ Findings after sign-off
      - XMw1 is 640 um, so the tail follows the resistor corner. 6.43 dB at
        worst
      - row noise_figure_crossings, ``make crossings-noise`` in CI
+   * - Gate contacts of the end dummies with 0.06 um of contact implant
+       against the 0.1 um of licon.15, which the sign-off DRC does not read
+     - moderate
+     - The implant strip of every row of gate contacts reaches 0.1 um past its
+       outermost contacts
+     - ``tests/test_layout.py`` on both drawn stages, in CI

@@ -213,8 +213,8 @@ at the lock corners and crossings beside the capacitance-only sign-off
 extraction. At every lock corner it holds the two within 0.3 dB of NF and
 gain, 2 dB of S11, 2% of power and 5 mV of output CM.
 
-The table gives the layout of commit 2f8a2bc with the present ``vg_bias``,
-from the steps of ``make extracted-rc`` run one by one on 2026-12-25 (ac,
+The table gives the layout of commit ff3c93d with the present ``vg_bias``,
+from the steps of ``make extracted-rc`` run one by one on 2026-12-26 (ac,
 noise, power and dc, with resistance and with capacitance only). HD3 with
 resistance was not run, because one transient with resistance takes over
 30 minutes.

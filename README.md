@@ -68,7 +68,7 @@ Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/
 
 The stretch rows `sfdr` and `compression` gate nothing. The model's SFDR over 1 GHz misses 50 dB at ss_hot (48.7 dB), and the input P1dB misses -15 dBm at ss_hot (-15.5 dBm) and ss_cold (-15.2 dBm). The noise figure is referred to a 290 K source. On the same extraction it is at most 6.43 dB at every crossing of tt, ss and ff with 1.71 and 1.89 V, -40 and 85 C and the three resistor and capacitor corners (`make crossings-noise` holds the six named crossings in CI, and `doc/crossings.rst` gives the sweep).
 
-The stages are signed off on a capacitance-only extraction. Extracted with resistance too (`make extracted-rc`, run of 2026-12-25 in `doc/layout.rst`), the noise figure reads 0.45 to 0.48 dB higher at every lock corner, so it misses the specification's 6.5 dB at ss_hot (6.55 dB) and, among the crossings, at ss_hot_rlow (6.99 dB), ff_hot_rlow (6.93 dB) and ff_hot_low (6.52 dB). The power reads 4.3 to 5.2% lower and S11 up to 3.7 dB apart, while gain and output CM agree within 0.3 dB and 5 mV. `signoff/pending` lists those misses and the margin targets not yet met (NF 5.0 dB at tt and 5.5 dB at every corner, model IIP3 -3.0 dBm, SFDR 50 dB), each with the attempts recorded in `doc/failures.rst`. The S11 and power targets are met and held by their rows `s11_target` and `power_target`. The stages' own rows and the resistance-extracted figures are in `doc/layout.rst`.
+The stages are signed off on a capacitance-only extraction. Extracted with resistance too (`make extracted-rc`, run of 2026-12-26 in `doc/layout.rst`), the noise figure reads 0.45 to 0.48 dB higher at every lock corner, so it misses the specification's 6.5 dB at ss_hot (6.55 dB) and, among the crossings, at ss_hot_rlow (6.99 dB), ff_hot_rlow (6.93 dB) and ff_hot_low (6.52 dB). The power reads 4.3 to 5.2% lower and S11 up to 3.7 dB apart, while gain and output CM agree within 0.3 dB and 5 mV. `signoff/pending` lists those misses and the margin targets not yet met (NF 5.0 dB at tt and 5.5 dB at every corner, model IIP3 -3.0 dBm, SFDR 50 dB), each with the attempts recorded in `doc/failures.rst`. The S11 and power targets are met and held by their rows `s11_target` and `power_target`. The stages' own rows and the resistance-extracted figures are in `doc/layout.rst`.
 
 ## Commands
 
