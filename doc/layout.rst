@@ -18,9 +18,9 @@ strap, so the stages can be joined at the top level without narrowing.
 
 Each row of gate contacts lies under one strip of contact implant (npc) that
 reaches 0.1 um past every poly contact, the end dummies' contacts included,
-as the kit's rule licon.15 asks. The sign-off DRC does not read that rule (its
-KLayout deck has no licon.15, and Magic draws its own npc when it writes a
-layout), so ``tests/test_layout.py`` checks it on both drawings.
+as the kit's rule licon.15 asks. The sign-off DRC does not check that rule (its
+KLayout deck has no licon.15, and Magic reads npc only on res_high_po), so
+``tests/test_layout.py`` checks it on both drawings.
 
 Stage 1
 -------

@@ -1,8 +1,8 @@
 """Contact implant around the poly contacts of the drawn stages.
 
 The kit's rule licon.15 asks for 0.1 um of npc around every licon on poly. The sign-off
-DRC reads neither: its KLayout deck has no licon.15, and Magic makes its own npc when it
-writes a layout, so these tests hold the rule on the drawings of layout/vg_stages.py.
+DRC does not check it: its KLayout deck has no licon.15, and Magic reads npc only on
+res_high_po, so these tests hold the rule on the drawings of layout/vg_stages.py.
 """
 
 import importlib.util
