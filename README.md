@@ -23,7 +23,7 @@ The first stage is an NMOS pair with resistive shunt feedback, whose feedback re
 
 Worst figure over the four corners of the specification (tt; ss at 1.71 V and 85 C; ss at 1.71 V and -40 C; ff at 1.89 V and -40 C, with the resistor and capacitor corners) and, where the row says so, over ten fixed-seed mismatch samples at tt. The transistor figures come from the extracted layout of both gain stages (capacitance only), simulated with `vg_bias` and `vg_testmode` from their schematics, which signoff reports as "on the schematic" because those two blocks are not drawn. The `model.*` figures come from the behavioural model, fitted at each corner to the same extracted stages. `logic.*` and `flow.*` come from the controller's RTL in Icarus and from the stock OpenROAD flow, which times its own slow and fast corners with a 5% derate. Rows below `flow_violations` are the project's own.
 
-Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/frontamp.toml` and `make crossings-noise`) on a fresh clone of commit 67096e5 on 2026-12-25, with an empty HOME, verdict SIGNOFF PASS, with the three planted faults of this configuration caught. The whole `.ci/run` took 50.2 minutes of wall time on eight cores and 315 CPU minutes, with nothing else running, over the 30 minutes that CI aims at. The four test-mode sequence runs started last and took about 16 minutes each, which set the end of the run. `signoff run signoff/vg_stage1.toml` (with its layout fault caught) and `signoff/vg_stage2.toml` end SIGNOFF PASS in the same run. The datasheet's electrical table (`doc/electrical.rst`) and curves are drawn from this run by `make plots`. At tt the gain is 16.3 dB, S11 -26.0 dB, the noise figure 5.45 dB and the model's IIP3 -3.33 dBm.
+Run: `make test` (the test command of `.ci/run`, ending in `signoff run signoff/frontamp.toml` and `make crossings-noise`) on a fresh clone of commit 67096e5 on 2026-12-25, with an empty HOME, verdict SIGNOFF PASS, with the three planted faults of this configuration caught. The whole `.ci/run` took 50.2 minutes of wall time on eight cores and 315 CPU minutes, with nothing else running, over the 30 minutes that CI aims at. The four test-mode sequence runs started last and took about 16 minutes each, which set the end of the run. `signoff run signoff/vg_stage1.toml` (with its layout fault caught) and `signoff/vg_stage2.toml` end SIGNOFF PASS in the same run. The datasheet's electrical table (`doc/electrical.rst`) and curves are drawn from this run by `make plots`. At tt the gain is 16.3 dB, S11 -26.0 dB, the noise figure 5.45 dB and the model's IIP3 -3.33 dBm. The same `.ci/run` on a fresh clone of commit 1caddb8 on 2026-12-26, with both stages' contact implant redrawn and an empty HOME, ended SIGNOFF PASS for all three configurations with every planted fault caught, and the electrical table that it drew is the same as `doc/electrical.rst`; it took 38.3 minutes of wall time on eight cores and 241 CPU minutes, with nothing else running, still over the 30 minutes that CI aims at.
 
 | Row | Figure | Limit | Worst | At |
 | --- | --- | --- | --- | --- |
